@@ -1,4 +1,3 @@
-* Lumped coil, kept outside the drawn core
 .subckt coil a b l=100p
 .param rs={2*3.14159265*60e9*l/15}
 L1 a mid {l}

@@ -1,0 +1,94 @@
+Plan review
+===========
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the specification, the plan and the locked limits. They
+worked by reading the kit's model cards and Liberty files and by arithmetic,
+one with a small random-phase cascade of ideal two-ports, and ran no circuit
+simulation. Each finding below came with a failing case. The plan was then
+corrected, and the last column names the test or run that covers the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Only the RMS phase error was to be judged after extraction. 4 fF more
+       than the wire estimate on the low-pass shunt node of bank180 lifts the
+       180 degree step to 188.8 degrees at the worst corner, while a schematic
+       run passes.
+     - Serious
+     - The lock of the drawn core holds all seven rows and both stretch rows.
+     - Not built yet: the drawn banks and signoff/core.toml (pending row
+       ``core``).
+   * - R2
+     - Stages matched to 12 dB (ends) and 10 dB (inner) gave 7.0 dB at the
+       output port in a worst-phase case, and a median of 5.7 dB in a
+       random-phase cascade.
+     - Serious
+     - Each stage, in both states, has -20 dB match at 60 GHz and -19 dB (end
+       stages) or -17 dB (inner stages) across the band. Port return loss is
+       taken from the cascade.
+     - ``make stages`` prints each stage's match in both states at typical;
+       rows return_loss_in and return_loss_out at four corners.
+   * - R3
+     - A reflection product of 0.1 between stages swings a bit by up to 5.7
+       degrees, which alone gives 8.2 degrees RMS.
+     - Serious
+     - The -20 dB stage match of R2, and an interaction share of 0.7 degree.
+     - The states run at typical against the sum of the isolated stage steps,
+       recorded in the design notes; row rms_phase_error at four corners.
+   * - R4
+     - Corners pairing high Ron with high capacitance hid the shunt-switch
+       resistance. The crossing ss, 85 C, 1.08 V with low capacitance gave 8.3
+       to 11.9 degrees RMS at x = 0.2 to 0.35.
+     - Serious
+     - Capacitors are crossed against transistors in the locked corners. The
+       phase-state shunt branches keep x = w Ron C at 0.05 or keep the switch
+       out of the phase state.
+     - States rows at slow_hot and fast_cold in every CI run.
+   * - R5
+     - Switch loss, 14.2 of the 15.8 dB stage budget, scales with Ron, so the
+       slow_hot loss reached 23.9 to 24.6 dB against 24.
+     - Serious
+     - 14.5 dB worst-state loss at typical, smaller loss steps, each stage
+       budgeted at slow_hot with its switch loss times 1.6.
+     - Rows worst_loss and rms_gain_error at slow_hot in every CI run.
+   * - R6
+     - Gate tunnelling of 0.44 to 0.86 nW per um2 made the planned 150 um2 of
+       on-gate draw 66 to 129 nW against 50.
+     - Serious
+     - At most 55 um2 of switch gate held on in any word.
+     - The power bench over all 32 words, row static_power.
+   * - M1
+     - Gate time constants of 1.2 to 2 ns left the gates at 76 to 85 percent
+       when 3 ns words were read.
+     - Minor
+     - Gate time constant 0.8 ns or less, each word held 5 time constants.
+     - The switching bench prints settle_ns.
+   * - M2
+     - A state at 359.9 degrees in one result and 0.1 in another added 360
+       degrees to the model agreement.
+     - Minor
+     - Each difference is wrapped into (-180, 180].
+     - tests/test_reduction.py, test_wrap_of_a_difference.
+   * - M3
+     - The CPU estimate left out the layout checks and extracted runs.
+     - Minor
+     - Recounted at 40 to 50 CPU-minutes, 15 to 20 minutes on 8 cores.
+     - The CI wall time printed by .ci/run.
+   * - M4
+     - The worst-corner phase budget left out the typical residual.
+     - Minor
+     - The budget lists every term, with 0.5 degree for the typical residual.
+     - Row rms_phase_error at typical.
+
+What held: the figure definitions and their wraps, the mean-square and
+gain-error formulas, the capacitor-corner shifts, the hybrid stage's flatness
+between capacitor corners, the line impedance, the inverter leakage, the rppd
+corners, the negligible cap_cmim mismatch, and the cascade of stage two-ports.

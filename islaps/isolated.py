@@ -1,0 +1,44 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import figures
+from .stage import stage_figures
+from .touchstone import BadResult, centre_index, read
+
+BITS = {"stage11": 0, "stage22": 1, "stage45": 2, "stage90": 3, "stage180": 4}
+
+
+def isolated_prediction(folders):
+    """RMS phase and gain error of the 32 states if the stages, each measured alone, did not interact."""
+    steps, losses = np.zeros(5), np.zeros(5)
+    for name, bit in BITS.items():
+        reference, phase = read(folders[name] / "reference.s2p"), read(folders[name] / "phase.s2p")
+        values = stage_figures(reference, phase)
+        steps[bit] = values["step_deg"]
+        losses[bit] = values["loss_phase_db"] - values["loss_reference_db"]
+    words = np.arange(32)
+    bits = (words[:, None] >> np.arange(5)) & 1
+    lags = bits @ steps
+    gains = -(bits @ losses)
+    return {"isolated_rms_phase_error_deg": figures.rms_phase_error(-lags), "isolated_rms_gain_error_db": figures.rms_gain_error(gains)}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="The 32-state figures from the stages alone, with no interaction")
+    parser.add_argument("runs", help="folder holding one run folder per stage bench, such as build/signoff")
+    parser.add_argument("--corner", default="typ")
+    arguments = parser.parse_args()
+    folders = {name: Path(arguments.runs) / f"islaps.sim.{name}" / "spec" / name / arguments.corner for name in BITS}
+    try:
+        values = isolated_prediction(folders)
+    except BadResult as error:
+        sys.exit(f"error: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,150 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from islaps import figures, isolated, stage, states, tone
+from islaps.touchstone import BadResult, read
+
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(CASES))
+import make_cases  # noqa: E402
+
+
+def test_cases_match_their_generator():
+    for name, files in make_cases.cases().items():
+        for file, text in files.items():
+            assert (CASES / name / file).read_text() == text, f"{name}/{file} differs from make_cases.py"
+
+
+# DELAY LINE
+
+def test_delay_line_phase_error():
+    networks, centre = states.read_states(CASES / "delay")
+    values = figures.state_figures(networks, centre)
+    expected = np.sqrt(np.mean(make_cases.ERRORS_DEG[1:] ** 2))
+    assert values["rms_phase_error_deg"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_delay_line_catches_sign_and_factor_slips():
+    networks, centre = states.read_states(CASES / "delay")
+    phases = figures.phase_deg(np.array([network.s[centre, 1, 0] for network in networks]))
+    good = figures.rms_phase_error(phases)
+    assert figures.rms_phase_error(-phases) > 10 * good
+    assert figures.rms_phase_error(2 * phases) > 10 * good
+    assert figures.rms_phase_error(phases / 2) > 10 * good
+
+
+def test_delay_line_180_bit_over_band():
+    networks, centre = states.read_states(CASES / "delay")
+    values = figures.state_figures(networks, centre)
+    lag_at_60 = 180 + make_cases.ERRORS_DEG[16]
+    assert values["bit180_min_deg"] == pytest.approx(lag_at_60 * 57 / 60, abs=1e-4)
+    assert values["bit180_max_deg"] == pytest.approx(lag_at_60 * 64 / 60, abs=1e-4)
+
+
+def test_delay_line_gain_and_match():
+    networks, centre = states.read_states(CASES / "delay")
+    values = figures.state_figures(networks, centre)
+    assert values["rms_gain_error_db"] == pytest.approx(np.std(make_cases.LOSS_DB), abs=1e-4)
+    assert values["worst_loss_db"] == pytest.approx(make_cases.LOSS_DB.max(), abs=1e-4)
+    assert values["worst_loss_state"] == 31
+    assert values["return_loss_in_db"] == pytest.approx(20.0, abs=1e-4)
+
+
+def test_stage_step_is_a_lag():
+    networks, _ = states.read_states(CASES / "delay")
+    values = stage.stage_figures(networks[0], networks[4])
+    assert values["step_deg"] == pytest.approx(45 + make_cases.ERRORS_DEG[4], abs=1e-4)
+    assert values["loss_phase_db"] - values["loss_reference_db"] == pytest.approx(0.4, abs=1e-4)
+
+
+# WORST STATE
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_loss_in_both_orders(order):
+    gains = np.array([-10.0, -14.5, -11.0, -12.0])[::order]
+    loss, state = figures.worst_loss(gains)
+    assert loss == 14.5
+    assert gains[state] == -14.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_return_loss_in_both_orders(order):
+    reflections = np.array([[0.05, 0.1], [0.3, 0.02], [0.1, 0.1]])[::order]
+    assert figures.return_loss(reflections) == pytest.approx(-20 * np.log10(0.3))
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("case, file", [("truncated", "state_7.s2p"), ("garbled", "state_12.s2p")])
+def test_bad_file_is_refused(case, file):
+    with pytest.raises(BadResult, match=file):
+        states.read_states(CASES / case)
+    done = subprocess.run([sys.executable, "-m", "islaps.states", str(CASES / case)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+    assert done.returncode != 0
+    assert file in done.stderr
+    assert "=" not in done.stdout
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(BadResult, match="no such file"):
+        read(tmp_path / "state_0.s2p")
+
+
+def test_missing_wave_is_refused(tmp_path):
+    with pytest.raises(BadResult):
+        tone.read_wave(tmp_path / "switching.txt")
+    (tmp_path / "switching.txt").write_text("1e-12 0.1\n2e-12 nan\n")
+    with pytest.raises(BadResult):
+        tone.read_wave(tmp_path / "switching.txt")
+
+
+# TONE FIT
+
+def test_tone_phase_has_its_sign():
+    time = np.arange(0, 10 / 60e9, 0.2e-12)
+    phase, amplitude = tone.fit_phase(time, 0.3 * np.cos(2 * np.pi * 60e9 * time + np.radians(30)) + 0.01)
+    assert phase == pytest.approx(30, abs=1e-6)
+    assert amplitude == pytest.approx(0.3, abs=1e-9)
+
+
+def test_switching_sequence_of_known_lags():
+    words, hold, step = [0, 1, 2, 4, 8, 16, 31, 0], 1e-9, 0.25e-12
+    lags = {0: 0.0, 1: 12.0, 2: 22.5, 4: 40.0, 8: 90.0, 16: 181.0, 31: 348.75}
+    time = np.arange(0, len(words) * hold + step / 2, step)
+    index = np.minimum((time // hold).astype(int), len(words) - 1)
+    lag = np.array([lags[words[i]] for i in index])
+    signal = 0.1 * np.cos(2 * np.pi * 60e9 * time - np.radians(lag))
+    values = tone.switching_figures(time, signal, words, hold)
+    assert values["lag4_deg"] == pytest.approx(40.0, abs=1e-6)
+    assert values["bit_weight_error_pct"] == pytest.approx(5 / 45 * 100, abs=1e-4)
+    assert values["settle_ns"] < 0.05
+
+
+# WRAP
+
+def test_wrap_of_a_difference():
+    assert figures.agreement([359.9], [0.1]) == pytest.approx(0.2, abs=1e-9)
+    assert figures.agreement([0.1], [359.9]) == pytest.approx(0.2, abs=1e-9)
+    assert float(figures.wrap_signed(-180.0)) == 180.0
+    assert float(figures.lag_deg(0.1, 359.9)) == pytest.approx(0.2)
+
+
+# ISOLATED STAGES
+
+def test_isolated_prediction_adds_the_bits(tmp_path):
+    folders = {}
+    for name, bit in isolated.BITS.items():
+        folders[name] = tmp_path / name
+        folders[name].mkdir()
+        (folders[name] / "reference.s2p").write_text((CASES / "delay" / "state_0.s2p").read_text())
+        (folders[name] / "phase.s2p").write_text((CASES / "delay" / f"state_{1 << bit}.s2p").read_text())
+    values = isolated.isolated_prediction(folders)
+    errors = make_cases.ERRORS_DEG
+    words = np.arange(1, 32)
+    expected = np.array([sum(errors[1 << bit] for bit in range(5) if word >> bit & 1) for word in words])
+    assert values["isolated_rms_phase_error_deg"] == pytest.approx(np.sqrt(np.mean(expected ** 2)), abs=1e-4)
