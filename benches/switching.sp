@@ -32,7 +32,7 @@ Vp0 p0 0 pwl(0 0 {1*hold} 0 {1*hold+edge} {vdd} {2*hold} {vdd} {2*hold+edge} 0 {
 Vp1 p1 0 pwl(0 0 {2*hold} 0 {2*hold+edge} {vdd} {3*hold} {vdd} {3*hold+edge} 0 {6*hold} 0 {6*hold+edge} {vdd} {7*hold} {vdd} {7*hold+edge} 0)
 Vp2 p2 0 pwl(0 0 {3*hold} 0 {3*hold+edge} {vdd} {4*hold} {vdd} {4*hold+edge} 0 {6*hold} 0 {6*hold+edge} {vdd} {7*hold} {vdd} {7*hold+edge} 0)
 Vp3 p3 0 pwl(0 0 {4*hold} 0 {4*hold+edge} {vdd} {5*hold} {vdd} {5*hold+edge} 0 {6*hold} 0 {6*hold+edge} {vdd} {7*hold} {vdd} {7*hold+edge} 0)
-Vp4 p4 0 pwl(0 0 {5*hold} 0 {5*hold+edge} {vdd} {6*hold} {vdd} {6*hold+edge} 0 {7*hold} {vdd} {7*hold+edge} 0)
+Vp4 p4 0 pwl(0 0 {5*hold} 0 {5*hold+edge} {vdd} {7*hold} {vdd} {7*hold+edge} 0)
 
 .save v(rf_out)
 .tran 0.25p 32n 0 0.5p
