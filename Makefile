@@ -32,6 +32,7 @@ stages: .venv/ready
 test: .venv/ready
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	$(PYTHON) -m islaps.report build/signoff/islaps/spec/values.csv
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

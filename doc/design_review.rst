@@ -92,3 +92,34 @@ What held: the figure definitions and their wraps, the mean-square and
 gain-error formulas, the capacitor-corner shifts, the hybrid stage's flatness
 between capacitor corners, the line impedance, the inverter leakage, the rppd
 corners, the negligible cap_cmim mismatch, and the cascade of stage two-ports.
+
+Second review
+-------------
+
+A second review of the plan, also by reading and arithmetic alone, found one
+more case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The inductance of the wiring inside the banks is in no netlist, because
+       the wire estimates are capacitors and Magic extracts no inductance. A
+       40 um path (13 pH) from a 53 fF Pi capacitor to ground raises its
+       susceptance by 11 percent and moves the 90 degree bit by 6.4 degrees,
+       which could pass an extracted run at about 7 degrees RMS while the
+       silicon shows about 10.
+     - Serious
+     - Every bank RF port reaches its stage node through a 6.6 pH lead, and
+       every shunt branch returns to ground through its own bank port and a
+       13 pH strap, all as coils at the stage level, so they stay in both the
+       schematic and the extracted runs. The stages were sized with them in
+       place. The drawn lengths will replace the estimates.
+     - The project's own row rms_phase_error_long_straps, with every strap 1.5
+       times its estimate, at four corners.

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from islaps import figures, isolated, stage, states, tone
+from islaps import figures, isolated, report, stage, states, tone
 from islaps.touchstone import BadResult, read
 
 CASES = Path(__file__).parent / "cases"
@@ -148,3 +148,22 @@ def test_isolated_prediction_adds_the_bits(tmp_path):
     words = np.arange(1, 32)
     expected = np.array([sum(errors[1 << bit] for bit in range(5) if word >> bit & 1) for word in words])
     assert values["isolated_rms_phase_error_deg"] == pytest.approx(np.sqrt(np.mean(expected ** 2)), abs=1e-4)
+
+
+# REPORT
+
+def test_report_refuses_a_missing_or_garbled_table(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        report.read_values(tmp_path / "values.csv")
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nworst_loss,typ,ten,dB,schematic\n")
+    with pytest.raises(ValueError):
+        report.read_values(tmp_path / "values.csv")
+
+
+def test_report_keeps_corners_and_samples_apart(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "worst_loss,typ,9.5,dB,schematic\nworst_loss,slow_hot,11.2,dB,schematic\n"
+                                         "phase,typ sample 1,0.4,deg,schematic\nphase,typ sample 2,0.6,deg,schematic\n")
+    table, _ = report.read_values(tmp_path / "values.csv")
+    assert table["worst_loss"] == {"typ": [9.5], "slow_hot": [11.2]}
+    assert report.cell(table["phase"]["typ samples"]) == "0.4 to 0.6"

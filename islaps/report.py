@@ -1,0 +1,50 @@
+import argparse
+import csv
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such file; run signoff first")
+    table = defaultdict(dict)
+    units = {}
+    with path.open() as handle:
+        for row in csv.DictReader(handle):
+            corner, _, variant = row["where"].partition(" ")
+            column = corner if not variant.startswith("sample") else f"{corner} samples"
+            table[row["row"]].setdefault(column, []).append(float(row["value"]))
+            units[row["row"]] = (row["unit"], row["netlist"])
+    return table, units
+
+
+def cell(values):
+    if not values:
+        return ""
+    if len(values) == 1:
+        return f"{values[0]:.4g}"
+    return f"{min(values):.4g} to {max(values):.4g}"
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Every row of a sign-off run, one column per corner")
+    parser.add_argument("values", nargs="?", default="build/signoff/islaps/spec/values.csv")
+    arguments = parser.parse_args()
+    try:
+        table, units = read_values(arguments.values)
+    except (FileNotFoundError, KeyError, ValueError) as error:
+        sys.exit(f"error: {error}")
+    columns = CORNERS + sorted({column for row in table.values() for column in row} - set(CORNERS))
+    print("| Row | Unit | Netlist | " + " | ".join(columns) + " |")
+    print("|---|---|---|" + "---|" * len(columns))
+    for name, row in table.items():
+        unit, netlist = units[name]
+        print(f"| {name} | {unit} | {netlist} | " + " | ".join(cell(row.get(column, [])) for column in columns) + " |")
+
+
+if __name__ == "__main__":
+    main()
