@@ -89,3 +89,133 @@ written as ``13p*strap``, where ``strap`` is 1 by default. The project's own
 row rms_phase_error_long_straps runs the 32 states at every corner with every
 strap 1.5 times its estimate. Note that a port must never be named ``gnd``,
 which ngspice merges with ground.
+
+First-cut results
+-----------------
+
+All figures below come from the schematic, with estimated wire loads and
+leads, simulated by ``signoff run signoff/islaps.toml`` in ``make test`` at the
+commit that added this table. None comes from an extracted layout or from the
+model, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - RMS phase error (deg)
+     - 8
+     - 0.39
+     - 2.00
+     - 1.05
+     - 1.72
+   * - 180 degree bit over the band (deg)
+     - 174 to 186
+     - 179.6 to 181.1
+     - 179.2 to 182.7
+     - 179.8 to 182.6
+     - 179.7 to 181.8
+   * - Worst-state loss (dB)
+     - 24
+     - 9.88
+     - 11.29
+     - 11.11
+     - 9.32
+   * - RMS gain error (dB)
+     - 2.5
+     - 0.58
+     - 0.93
+     - 0.73
+     - 0.39
+   * - Input return loss (dB)
+     - 8
+     - 15.2
+     - 15.5
+     - 14.9
+     - 15.2
+   * - Output return loss (dB)
+     - 8
+     - 13.0
+     - 11.0
+     - 12.9
+     - 13.8
+   * - Bit weight error, transient (%)
+     - 50
+     - 2.8
+     - 4.7
+     - 5.7
+     - 5.9
+   * - RMS phase error, straps 1.5 times (deg)
+     - 8
+     - 0.84
+     - 2.23
+     - 1.44
+     - 2.65
+
+The ten fixed-seed mismatch samples at typical give 0.40 to 0.53 degree RMS
+phase error. The static driver power is 15.9 nW at typical, largest in word 7.
+
+Stages alone
+~~~~~~~~~~~~
+
+``make stages`` runs each stage between 50 ohm ports at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Step at 60 GHz (deg)
+     - Step over the band (deg)
+     - Loss, reference / phase (dB)
+     - Match at 60 GHz / over the band (dB)
+   * - stage180
+     - 179.78
+     - 179.69 to 181.47
+     - 3.10 / 3.18
+     - 24.2 / 20.8
+   * - stage90
+     - 89.57
+     - 81.76 to 104.58
+     - 2.37 / 1.21
+     - 21.2 / 19.1
+   * - stage45
+     - 45.03
+     - 39.98 to 53.62
+     - 1.85 / 1.85
+     - 27.3 / 21.5
+   * - stage22
+     - 22.48
+     - 20.25 to 26.58
+     - 1.23 / 1.24
+     - 23.2 / 19.6
+   * - stage11
+     - 11.26
+     - 10.00 to 13.13
+     - 0.78 / 0.79
+     - 22.9 / 20.5
+
+Summed as if they did not interact, these steps give 0.40 degree RMS phase
+error and 0.58 dB RMS gain error over the 32 states. The cascade gives 0.39
+degree and 0.58 dB, so interaction between the stages is below 0.1 degree at
+typical.
+
+The transient bench fits the phase over the last ten cycles of each 4 ns word.
+With its 0.5 ps largest step it reads the bit weights within about 1.5 degrees
+of the S-parameter figures; a run at 0.2 ps agreed within 0.5 degree and took
+2.7 times as long. The slowest word, 0 after 31, settles within 1 degree in
+1.9 ns.
+
+Open points
+~~~~~~~~~~~
+
+- stage90 has no lead or strap inductance yet. Its off shunt branches sit
+  close to resonance, so 1 fF more on a tap node moves its step by about 6
+  degrees and drops its band match to 15.7 dB. It must be reworked before the
+  banks are drawn.
+- The stage band match falls to 15 to 16.5 dB at slow_hot in stage22, stage11
+  and stage45. The port return loss of the cascade still holds 11 dB or more.
+- The crossings outside the locked corners have not been run.

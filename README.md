@@ -16,7 +16,30 @@ rf_in - line0 - stage180 - line1 - stage11 - line2 - stage45 - line3 - stage22 -
 b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) ------------------------ vdd vss
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure is from the schematic (no layout is extracted yet), from
+`signoff run signoff/islaps.toml` in `make test` at the commit that added this
+table. Each is the worst of the four corners typ, slow_hot, slow_cold and
+fast_cold, unless a row names one corner.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| RMS phase error over 32 states, 60 GHz | at most 8 deg | 2.00 deg (0.39 at typ) | slow_hot | schematic |
+| RMS phase error, 10 mismatch samples | at most 8 deg | 0.53 deg | typ | schematic |
+| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 179.2 to 182.7 deg | slow_hot | schematic |
+| Worst-state insertion loss, 60 GHz | at most 24 dB | 11.3 dB (9.9 at typ) | slow_hot | schematic |
+| RMS gain error, 60 GHz | at most 2.5 dB | 0.93 dB | slow_hot | schematic |
+| Input return loss, 57 to 64 GHz | at least 8 dB | 14.9 dB | slow_cold | schematic |
+| Output return loss, 57 to 64 GHz | at least 8 dB | 11.0 dB | slow_hot | schematic |
+| Static driver power | at most 50 nW | 15.9 nW | typ | schematic |
+| Bit weight error at the pins, transient | at most 50 % | 5.9 % (2.8 at typ) | fast_cold | schematic |
+| Model against transistors | at most 1.5 deg | not built | | |
+
+Both stretch rows are met on the schematic: RMS phase error at most 5 degrees
+and worst loss at most 18 dB. Noise figure equals the loss, since the RF path
+is passive. The open items are listed in signoff/pending. doc/design.rst has
+the per-corner figures and each stage alone.
 
 ## Ports
 
