@@ -76,3 +76,9 @@ def state_figures(networks, centre):
         "bit180_min_deg": float(np.min(bit180)),
         "bit180_max_deg": float(np.max(bit180)),
     }
+
+
+def print_figures(values):
+    """One 'name = number' line per figure, as the sign-off benches read them."""
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")

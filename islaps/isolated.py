@@ -36,8 +36,7 @@ def main():
         values = isolated_prediction(folders)
     except BadResult as error:
         sys.exit(f"error: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    figures.print_figures(values)
 
 
 if __name__ == "__main__":

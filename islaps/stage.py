@@ -32,8 +32,7 @@ def main():
         values = stage_figures(read(folder / "reference.s2p"), read(folder / "phase.s2p"))
     except BadResult as error:
         sys.exit(f"error: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    figures.print_figures(values)
 
 
 if __name__ == "__main__":

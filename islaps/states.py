@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import figures
 from .touchstone import BadResult, centre_index, read
@@ -42,8 +41,7 @@ def main():
     if arguments.tables:
         print_tables(networks)
         print()
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    figures.print_figures(values)
 
 
 if __name__ == "__main__":

@@ -102,8 +102,7 @@ def main():
         values = switching_figures(time, signal, words, arguments.hold_ns * 1e-9)
     except BadResult as error:
         sys.exit(f"error: {error}")
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
+    figures.print_figures(values)
 
 
 if __name__ == "__main__":
