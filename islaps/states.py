@@ -3,7 +3,6 @@ import os
 import sys
 from pathlib import Path
 
-
 from . import figures
 from .touchstone import BadResult, centre_index, read
 

@@ -85,7 +85,8 @@ def switching_figures(time, signal, words, hold):
     values = {"bit_weight_error_pct": float(max(errors)), "settle_ns": settle * 1e9}
     for word, weight in WEIGHTS_DEG.items():
         values[f"lag{word}_deg"] = float(lags[words.index(word)])
-    values["lag31_deg"] = float(lags[words.index(31)]) if 31 in words else float("nan")
+    if 31 in words:
+        values["lag31_deg"] = float(lags[words.index(31)])
     values["return_deg"] = float(figures.wrap_signed(phases[-1] - reference))
     return values
 
