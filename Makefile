@@ -2,9 +2,12 @@ PYTHON3 ?= python3
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAGES := stage180 stage90 stage45 stage22 stage11
+BANKS := bank180 bank90 bank45 bank22 bank11
+LAYOUTS := $(BANKS:%=build/layout/%.gds)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUNS := build/signoff
 
-.PHONY: all typ corners stages test clean
+.PHONY: all typ corners stages crossings layout extract test clean
 
 all: test
 
@@ -13,23 +16,40 @@ all: test
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# DRAWN CORE
+# Magic waits at its prompt after a script error, so its input is closed.
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/banks.tcl
+	mkdir -p build/layout
+	LAYOUT_OUT=build/layout $(MAGIC) layout/banks.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	for bank in $(BANKS); do test -s build/layout/$$bank.gds || { tail -20 build/layout/magic.log; exit 1; }; done
+
+extract: .venv/ready layout
+	signoff run signoff/core.toml
+
 # STATES AT TYPICAL
-typ: .venv/ready
+typ: .venv/ready layout
 	signoff sim signoff/islaps.toml states --corner typ --samples 0
 	mkdir -p build/typ
 	cp $(RUNS)/islaps.sim.states/spec/states/typ/state_*.s2p build/typ/
 	$(PYTHON) -m islaps.states --tables build/typ
 
 # STATES AT EVERY CORNER, WITH MISMATCH
-corners: .venv/ready
+corners: .venv/ready layout
 	signoff sim signoff/islaps.toml states
 
 # EACH STAGE ALONE, BOTH STATES
-stages: .venv/ready
+stages: .venv/ready layout
 	for stage in $(STAGES); do signoff sim signoff/islaps.toml $$stage --corner typ --samples 0 || exit 1; done
 	$(PYTHON) -m islaps.isolated $(RUNS) --corner typ
 
-test: .venv/ready
+# STATES AT THE CROSSINGS, OUTSIDE CI
+crossings: .venv/ready layout
+	signoff sim crossings/islaps.toml states --samples 0 -j 2 --out build/crossings
+	$(PYTHON) -m islaps.crossings build/crossings/spec/values.csv
+
+test: .venv/ready layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) -m islaps.report build/signoff/islaps/spec/values.csv

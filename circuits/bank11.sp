@@ -19,10 +19,4 @@ XR2 g gate2 vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant 0.27 ns
 * DC RETURN
 XRdc n1 vss vss rppd w=0.5u l=19u $ 9.8 kohm, holds n1, n2 and the coil nodes at vss
 
-* WIRE LOADS
-XWn1 n1 vss cparasitic c=2f
-XWn2 n2 vss cparasitic c=2f
-XWx1 x1 vss cparasitic c=2f
-XWx2 x2 vss cparasitic c=2f
-
 .ends bank11

@@ -27,12 +27,4 @@ XCb b1 b2 cap_cmim w=5.625u l=5.625u $ 48 fF
 XRbias1 a1 vss vss rppd w=0.5u l=20u $ 10 kohm
 XRbias2 a2 vss vss rppd w=0.5u l=20u
 
-* WIRING
-Xwire_in in vss cparasitic c=3f
-Xwire_out out vss cparasitic c=3f
-Xwire_a1 a1 vss cparasitic c=3f
-Xwire_a2 a2 vss cparasitic c=3f
-Xwire_b1 b1 vss cparasitic c=3f
-Xwire_b2 b2 vss cparasitic c=3f
-
 .ends bank180

@@ -1,26 +1,22 @@
-.subckt bank90 in out tap_in tap_out g g_n vss
+.subckt bank90 in out tap_in tap_out gnd1 gnd2 g g_n vss
 
-* REFERENCE-STATE SWITCHES
-Xbypass in gate_bypass out vss sg13_lv_nmos w=55.88u l=0.13u ng=22  $ 12 ohm across the Pi coil, its junctions are part of the Pi capacitors
-Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=10.1u  $ 5.3 kohm, 0.48 ns with 90 fF of gate
-Xshunt_in tap_in gate_shunt_in vss vss sg13_lv_nmos w=21.84u l=0.13u ng=8  $ rest of the 13 um2 budget, split with the bypass for least loss
-Xrgate_shunt_in g_n gate_shunt_in vss rppd w=0.5u l=25.9u  $ 13.3 kohm, 0.48 ns with 36 fF of gate
-Xshunt_out tap_out gate_shunt_out vss vss sg13_lv_nmos w=21.84u l=0.13u ng=8  $ same as shunt_in
-Xrgate_shunt_out g_n gate_shunt_out vss rppd w=0.5u l=25.9u  $ same as shunt_in
+* g is not used here. The pin is kept so that every bank has the same control ports.
 
-* CAPACITORS
-* The off shunt branches supply part of the Pi capacitance, so the tap nodes carry only the smallest MIM.
-Xctap_in tap_in vss cap_cmim w=1.14u l=1.14u  $ smallest MIM, trims the off-state branch
-Xctap_out tap_out vss cap_cmim w=1.14u l=1.14u  $ same as ctap_in
+* BYPASS
+* Kept small, because its off capacitance sits across the Pi coil and steepens the step over the band.
+Xbypass in gate_bypass out vss sg13_lv_nmos w=27.6u l=0.13u ng=12  $ 23 ohm on in the reference state
+Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=20u  $ 10.3 kohm, 0.45 ns with 44 fF of gate
 
-* DC PATH
-* Every node reaches this resistor through the coils, because the shunt switches are off in the phase state.
-Xbleed in vss vss rppd w=0.5u l=20u  $ 10 kohm, negligible loss
+* PI CAPACITORS
+* Connected in both states. The reference state cancels them with the shunt coils.
+Xcpi_in in gnd1 cap_cmim w=4.81u l=4.81u  $ 38 fF with the bypass junction, 50 ohm shunt at 60 GHz
+Xcpi_out out gnd2 cap_cmim w=4.81u l=4.81u  $ mirror of Xcpi_in
 
-* WIRE LOADS
-Xcwire_in in vss cparasitic c=2f  $ estimate
-Xcwire_out out vss cparasitic c=2f  $ estimate
-Xcwire_tap_in tap_in vss cparasitic c=2f  $ estimate
-Xcwire_tap_out tap_out vss cparasitic c=2f  $ estimate
+* SHUNT SWITCHES
+* On in the reference state only. Their drain coils open the branch in the phase state.
+Xshunt_in tap_in gate_shunt_in gnd1 vss sg13_lv_nmos w=58.56u l=0.13u ng=24  $ 11 ohm, rest of the 18.7 um2 budget
+Xrgate_shunt_in g_n gate_shunt_in vss rppd w=0.5u l=10u  $ 5.2 kohm, 0.49 ns with 94 fF of gate
+Xshunt_out tap_out gate_shunt_out gnd2 vss sg13_lv_nmos w=58.56u l=0.13u ng=24  $ mirror of Xshunt_in
+Xrgate_shunt_out g_n gate_shunt_out vss rppd w=0.5u l=10u  $ mirror of Xrgate_shunt_in
 
 .ends bank90

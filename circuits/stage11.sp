@@ -21,9 +21,9 @@ XLx1 x1 vss coil l=481.3p
 XLx2 x2 vss coil l=481.3p
 
 * LEAD WIRE LOADS
-XPn1 n1 vss cparasitic c=2f
-XPn2 n2 vss cparasitic c=2f
-XPx1 x1 vss cparasitic c=2f
-XPx2 x2 vss cparasitic c=2f
+XPn1 n1 vss cparasitic c={(2+bank_load)*1e-15}
+XPn2 n2 vss cparasitic c={(2+bank_load)*1e-15}
+XPx1 x1 vss cparasitic c={(2+bank_load)*1e-15}
+XPx2 x2 vss cparasitic c={(2+bank_load)*1e-15}
 
 .ends stage11

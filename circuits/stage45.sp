@@ -28,11 +28,11 @@ XLx2 x2 vss coil l=297.2p
 XLx3 x3 vss coil l=283.3p
 
 * LEAD WIRE LOADS
-XPn1 n1 vss cparasitic c=2f
-XPn2 n2 vss cparasitic c=2f
-XPn3 n3 vss cparasitic c=2f
-XPx1 x1 vss cparasitic c=2f
-XPx2 x2 vss cparasitic c=2f
-XPx3 x3 vss cparasitic c=2f
+XPn1 n1 vss cparasitic c={(2+bank_load)*1e-15}
+XPn2 n2 vss cparasitic c={(2+bank_load)*1e-15}
+XPn3 n3 vss cparasitic c={(2+bank_load)*1e-15}
+XPx1 x1 vss cparasitic c={(2+bank_load)*1e-15}
+XPx2 x2 vss cparasitic c={(2+bank_load)*1e-15}
+XPx3 x3 vss cparasitic c={(2+bank_load)*1e-15}
 
 .ends stage45

@@ -1,15 +1,32 @@
 .subckt stage90 in out g g_n vss
-Xbank in out tap_in tap_out g g_n vss bank90
+Xbank bank_in bank_out tap_in tap_out gnd1 gnd2 g g_n vss bank90
 
-* SERIES COIL
-Xseries in out coil l=105.5p  $ Pi coil, bypassed in the reference state
+* PORT LEADS
+Xlead_in in bank_in coil l=6.6p  $ 20 um
+Xlead_out out bank_out coil l=6.6p
+
+* GROUND STRAPS
+Xstrap1 gnd1 vss coil l={13p*strap}  $ 40 um
+Xstrap2 gnd2 vss coil l={13p*strap}
+
+* PI COIL
+Xseries in out coil l=113.9p  $ 43 ohm, the bypass off capacitance makes up the rest
 
 * SHUNT COILS
-Xtune_in in tap_in coil l=282.2p  $ cancels the Pi capacitance when the shunt switch is on
-Xtune_out out tap_out coil l=282.2p  $ same as tune_in
+* Each resonates its Pi capacitor through the on shunt switch in the reference state.
+Xshunt_in in tap_in coil l=139.8p  $ tap lead folded in
+Xshunt_out out tap_out coil l=139.8p
 
-* LEAD WIRES
-Xclead_in in vss cparasitic c=2f  $ estimate
-Xclead_out out vss cparasitic c=2f  $ estimate
+* DRAIN COILS
+* Each, with the off switch and the tap wiring (about 30 fF), resonates just below the band, so the
+* off branch adds a little capacitance to the Pi and loads it only lightly. They also hold the taps at vss.
+Xdrain_in tap_in vss coil l=328.3p
+Xdrain_out tap_out vss coil l=328.3p
+
+* LEAD LOADS
+Xload_in bank_in vss cparasitic c={(2+bank_load)*1e-15}
+Xload_out bank_out vss cparasitic c={(2+bank_load)*1e-15}
+Xload_tap_in tap_in vss cparasitic c={(2+bank_load)*1e-15}
+Xload_tap_out tap_out vss cparasitic c={(2+bank_load)*1e-15}
 
 .ends stage90

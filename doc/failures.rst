@@ -89,3 +89,40 @@ Switching bench held b4 wrongly
   dropped at the end of word 16 and ramped back over the whole of word 31, so
   the 180 degree bit left its phase state half-way through that word. b4 now
   stays high through words 16 and 31, and the settle time read 1.9 ns.
+
+90 degree stage
+---------------
+
+The first cut took its Pi capacitance from the off shunt branches, each a
+282 pH coil in series with an off switch. That branch sits close to series
+resonance, so 1 fF on a tap node moved the step by about 6 degrees, and the
+step spread from 81.8 to 104.6 degrees over the band. Three reworks followed,
+each sized on ngspice runs of the stage alone at typical, with 6.6 pH leads,
+13 pH ground straps and the 18.9 um2 of gate that the worst word leaves to
+this stage. The aims were at most 2 degrees for 1 fF on every bank port and
+84 to 96 degrees over the band.
+
+Fixed Pi capacitors, switched shunt coils
+  MIM capacitors hold the Pi capacitance in both states, and in the reference
+  state a shunt switch grounds a coil that resonates them. The off switch
+  (about 25 fF) in series with its 179 pH coil is again near resonance. Each
+  tap node moved the step by 1.31 degrees per fF (2.79 for all four ports),
+  the band was 82.9 to 97.5 degrees and the match 17.2 dB. Missed.
+
+Drain coil on each tap (kept)
+  A coil from each tap to vss resonates the off switch, so the branch is
+  nearly open in the phase state and a tap femtofarad acts like one on the
+  Pi node. 1 fF on every bank port moves the step by 1.5 degrees. The band is
+  83.1 to 98.9 degrees, because the switch resistance (648 ohm um at typical)
+  lowers the Q of the reference-state resonators, and with it the rising lag
+  that should cancel the Pi's own slope. A sizing search over every element
+  and up to three times the gate area found no point with less than about
+  14 degrees of spread. The band aim is missed, the sensitivity aim is met,
+  and the reference state loses 3.4 dB against 1.1 dB.
+
+Series capacitor in the bypass
+  An 87 fF MIM with a 20 pH coil in series with the bypass switch makes the
+  reference state lead at low frequency, and the step then held 84.1 to 95.9
+  degrees with 1.6 degrees per fF. The reference state lost 6.1 dB and
+  matched only 13.6 dB, and a 5.3 dB loss step alone would spend 2.65 dB of
+  RMS gain error against 2.5. Dropped.

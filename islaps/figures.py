@@ -36,6 +36,14 @@ def rms_phase_error(phases):
     return float(np.sqrt(np.mean(errors ** 2)))
 
 
+def band_rms_phase_error(frequencies, phases):
+    """Worst RMS phase error over the band and its frequency; phases is states x points."""
+    phases = np.asarray(phases, dtype=float)
+    errors = np.array([rms_phase_error(phases[:, point]) for point in range(phases.shape[1])])
+    point = int(np.argmax(errors))
+    return float(errors[point]), float(frequencies[point])
+
+
 def rms_gain_error(gains):
     return float(np.std(np.asarray(gains, dtype=float)))
 
@@ -66,6 +74,7 @@ def state_figures(networks, centre):
     gains = gain_db(transmission[:, centre])
     loss, state = worst_loss(gains)
     bit180 = lag_deg(phase_deg(transmission[0]), phase_deg(transmission[16]))
+    band_error, band_frequency = band_rms_phase_error(networks[0].f, phase_deg(transmission))
     return {
         "rms_phase_error_deg": rms_phase_error(phases),
         "rms_gain_error_db": rms_gain_error(gains),
@@ -75,6 +84,8 @@ def state_figures(networks, centre):
         "return_loss_out_db": return_loss([network.s[:, 1, 1] for network in networks]),
         "bit180_min_deg": float(np.min(bit180)),
         "bit180_max_deg": float(np.max(bit180)),
+        "band_rms_phase_error_deg": band_error,
+        "band_rms_phase_error_ghz": band_frequency / 1e9,
     }
 
 

@@ -4,7 +4,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold"]
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_cold_cap_low"]
 
 
 def read_values(path):
@@ -14,7 +14,10 @@ def read_values(path):
     table = defaultdict(dict)
     units = {}
     with path.open() as handle:
-        for row in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        for row in reader:
+            if None in row or None in row.values():
+                raise ValueError(f"{path}:{reader.line_num}: expected {len(reader.fieldnames)} fields")
             corner, _, variant = row["where"].partition(" ")
             column = corner if not variant.startswith("sample") else f"{corner} samples"
             table[row["row"]].setdefault(column, []).append(float(row["value"]))

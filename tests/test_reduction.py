@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from islaps import figures, isolated, report, stage, states, tone
+from islaps import crossings, figures, isolated, report, stage, states, tone
 from islaps.touchstone import BadResult, read
 
 CASES = Path(__file__).parent / "cases"
@@ -54,6 +54,15 @@ def test_delay_line_gain_and_match():
     assert values["return_loss_in_db"] == pytest.approx(20.0, abs=1e-4)
 
 
+def test_delay_line_band_error_is_worst_at_the_top():
+    networks, centre = states.read_states(CASES / "delay")
+    values = figures.state_figures(networks, centre)
+    steps = np.arange(1, 32) * 11.25
+    errors_at_64 = (steps + make_cases.ERRORS_DEG[1:]) * 64 / 60 - steps
+    assert values["band_rms_phase_error_ghz"] == pytest.approx(64.0)
+    assert values["band_rms_phase_error_deg"] == pytest.approx(np.sqrt(np.mean(errors_at_64 ** 2)), abs=1e-4)
+
+
 def test_stage_step_is_a_lag():
     networks, _ = states.read_states(CASES / "delay")
     values = stage.stage_figures(networks[0], networks[4])
@@ -75,6 +84,16 @@ def test_worst_loss_in_both_orders(order):
 def test_least_return_loss_in_both_orders(order):
     reflections = np.array([[0.05, 0.1], [0.3, 0.02], [0.1, 0.1]])[::order]
     assert figures.return_loss(reflections) == pytest.approx(-20 * np.log10(0.3))
+
+
+@pytest.mark.parametrize("case, worst_ghz, weight_at_60", [("tilt_low", 57.0, 1 + 4 / 7), ("tilt_high", 64.0, 1 + 3 / 7)])
+def test_band_error_found_at_either_end(case, worst_ghz, weight_at_60):
+    networks, centre = states.read_states(CASES / case)
+    values = figures.state_figures(networks, centre)
+    flat = np.sqrt(np.mean(make_cases.ERRORS_DEG[1:] ** 2))
+    assert values["rms_phase_error_deg"] == pytest.approx(weight_at_60 * flat, abs=1e-4)
+    assert values["band_rms_phase_error_ghz"] == pytest.approx(worst_ghz)
+    assert values["band_rms_phase_error_deg"] == pytest.approx(2 * flat, abs=1e-4)
 
 
 # BAD INPUT
@@ -167,3 +186,45 @@ def test_report_keeps_corners_and_samples_apart(tmp_path):
     table, _ = report.read_values(tmp_path / "values.csv")
     assert table["worst_loss"] == {"typ": [9.5], "slow_hot": [11.2]}
     assert report.cell(table["phase"]["typ samples"]) == "0.4 to 0.6"
+
+
+# CROSSINGS
+
+def crossing_lines(rows=("rms_phase_error", "worst_loss")):
+    return [f"{row},{crossing},{10 * number + index + 0.5},deg,schematic"
+            for number, row in enumerate(rows) for index, crossing in enumerate(crossings.CROSSINGS)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_crossings_table_keeps_each_value_in_its_place(tmp_path, order):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(crossing_lines()[::order]) + "\n")
+    table, units = crossings.crossing_table(tmp_path / "values.csv")
+    assert table["rms_phase_error"]["ss_hot_cap_high"] == 0.5
+    assert table["rms_phase_error"]["tt_res_low"] == 6.5
+    assert table["worst_loss"]["ff_hot_low_supply"] == 11.5
+    assert units["worst_loss"] == ("deg", "schematic")
+
+
+@pytest.mark.parametrize("change", ["missing", "header only", "garbled", "cut short", "crossing left out", "repeated",
+                                    "sample", "unknown corner", "nan"])
+def test_crossings_refuse_a_bad_table(tmp_path, change):
+    lines = crossing_lines()
+    edits = {
+        "header only": [],
+        "garbled": [lines[0].replace("0.5", "O.5")] + lines[1:],
+        "cut short": lines[:-1] + [lines[-1].rsplit(",", 2)[0]],
+        "crossing left out": lines[1:],
+        "repeated": lines + lines[:1],
+        "sample": lines + ["rms_phase_error,typ sample 1,0.4,deg,schematic"],
+        "unknown corner": lines + ["rms_phase_error,typ,0.4,deg,schematic"],
+        "nan": [lines[0].replace("0.5", "nan")] + lines[1:],
+    }
+    path = tmp_path / "values.csv"
+    if change != "missing":
+        path.write_text("row,where,value,unit,netlist\n" + "\n".join(edits.get(change, lines)) + "\n")
+    with pytest.raises((FileNotFoundError, ValueError)):
+        crossings.crossing_table(path)
+    done = subprocess.run([sys.executable, "-m", "islaps.crossings", str(path)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+    assert done.returncode != 0
+    assert "|" not in done.stdout
