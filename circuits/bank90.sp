@@ -9,8 +9,8 @@ Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=20u  $ 10.3 kohm, 0.45 ns with 4
 
 * PI CAPACITORS
 * Connected in both states. The reference state cancels them with the shunt coils.
-Xcpi_in in gnd1 cap_cmim w=4.81u l=4.81u  $ 38 fF with the bypass junction, 50 ohm shunt at 60 GHz
-Xcpi_out out gnd2 cap_cmim w=4.81u l=4.81u  $ mirror of Xcpi_in
+Xcpi_in in gnd1 cap_cmim w=3.87u l=3.87u  $ 25 fF, the switch junctions and extracted wiring make up the Pi capacitance
+Xcpi_out out gnd2 cap_cmim w=3.87u l=3.87u  $ mirror of Xcpi_in
 
 * SHUNT SWITCHES
 * On in the reference state only. Their drain coils open the branch in the phase state.

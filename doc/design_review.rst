@@ -24,8 +24,9 @@ corrected, and the last column names the test or run that covers the fix.
        run passes.
      - Serious
      - The lock of the drawn core holds all seven rows and both stretch rows.
-     - Not built yet: the drawn banks and signoff/core.toml (pending row
-       ``core``).
+     - ``signoff run signoff/core.toml``: DRC and LVS of the five banks and
+       every row at five corners on the extracted banks. The same rows run
+       in signoff/islaps.toml on the extracted banks.
    * - R2
      - Stages matched to 12 dB (ends) and 10 dB (inner) gave 7.0 dB at the
        output port in a worst-phase case, and a median of 5.7 dB in a
@@ -35,7 +36,9 @@ corrected, and the last column names the test or run that covers the fix.
        stages) or -17 dB (inner stages) across the band. Port return loss is
        taken from the cascade.
      - ``make stages`` prints each stage's match in both states at typical;
-       rows return_loss_in and return_loss_out at four corners.
+       rows return_loss_in and return_loss_out at five corners. On the
+       extracted banks stage180 and stage90 miss the stage target (see the
+       design failures), which stays listed as ``stage_match``.
    * - R3
      - A reflection product of 0.1 between stages swings a bit by up to 5.7
        degrees, which alone gives 8.2 degrees RMS.
@@ -116,10 +119,59 @@ more case.
        which could pass an extracted run at about 7 degrees RMS while the
        silicon shows about 10.
      - Serious
-     - Every bank RF port reaches its stage node through a 6.6 pH lead, and
-       every shunt branch returns to ground through its own bank port and a
-       13 pH strap, all as coils at the stage level, so they stay in both the
-       schematic and the extracted runs. The stages were sized with them in
-       place. The drawn lengths will replace the estimates.
+     - Every bank RF port reaches its stage node through a lead, and every
+       shunt branch returns to ground through its own bank port and a strap,
+       all as coils at the stage level, so they stay in the extracted runs.
+       Their lengths are taken from the drawn banks: the path inside the bank
+       to the port, plus 20 um to the coils or the ground frame (22 to 32 um,
+       7.3 to 10.6 pH).
      - The project's own row rms_phase_error_long_straps, with every strap 1.5
-       times its estimate, at four corners.
+       times its drawn length, at five corners on the extracted banks.
+
+Review of the first cut
+-----------------------
+
+The first cut was run on a clean clone with the project's own benches, on
+copies changed as each case states and then thrown away.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - ff, -40 C, 1.32 V with low resistance and low capacitance gave 4.68
+       degrees RMS against 2.00 at the worst of the four corners, because the
+       small bits offset the capacitor corner against the switch corner and
+       this crossing aligns them.
+     - Serious
+     - A fifth locked corner, fast_cold_cap_low. The other crossings that
+       the ranges allow are run once outside CI.
+     - Every row at fast_cold_cap_low in every CI run; ``make crossings``,
+       recorded in the design notes.
+   * - C2
+     - 3 fF more on every bank node gave 12.5 to 15.6 degrees RMS. stage90
+       moved 22 degrees, about 6 degrees per fF on its tap nodes.
+     - Serious
+     - stage90 reworked with drain coils on its taps (1.5 degrees for 1 fF on
+       every bank port), and every stage retuned on the extracted banks.
+     - The project's own row rms_phase_error_bank_load, 1 fF more on every
+       bank port, at five corners.
+   * - C3
+     - 0.39 degree RMS at 60 GHz but 8.4 and 8.6 degrees at the band edges.
+       stage90 alone spanned 81.8 to 104.6 degrees.
+     - Minor
+     - No row binds outside 60 GHz. Three reworks of stage90 did not reach
+       84 to 96 degrees with the kit's switch (see the design failures).
+     - Stretch row rms_phase_error_band, printed at every corner; the
+       stage90 band stays listed as ``stage90_band``.
+   * - C4
+     - The reduction refuses a Touchstone file written in GHz, so measured
+       data can't be reduced.
+     - Minor
+     - Not built yet.
+     - Listed as ``reader_formats``.

@@ -126,3 +126,48 @@ Series capacitor in the bypass
   degrees with 1.6 degrees per fF. The reference state lost 6.1 dB and
   matched only 13.6 dB, and a 5.3 dB loss step alone would spend 2.65 dB of
   RMS gain error against 2.5. Dropped.
+
+Drawn core
+----------
+
+No resistor found by LVS
+  Magic writes an rppd without the EXTBlock layer (111/0), and the extraction
+  then sees plain poly. The kit's DRC does not flag it. Every resistor body
+  and its heads, 0.18 um beyond the poly, now go into the cell's
+  MASKHINTS_EXTBLOCK property, which Magic writes as that layer.
+
+Switch drain to source capacitance doubled
+  With its default vias the nmos generator puts Metal2 on every stripe, and
+  the 57.6 um switches of bank180 extracted 18.7 fF from drain to source.
+  The stripes are now joined by 0.5 um Metal2 bands instead, which brought it
+  to about 10 fF. The shunt switches of the small banks keep the drain vias
+  in the north half and the source vias in the south half for the same
+  reason.
+
+MIM top plate left open
+  Below a side of 1.54 um the MIM generator draws no Vmim cut, and the top
+  plate of the 1.15 um drain capacitors was left floating with no DRC error.
+  The small capacitors are drawn with cap_surround 0.
+
+Rule violations on the first builds
+  An rppd end pad alone is 0.133 um2 of Metal2, under M2.d, so every pad that
+  takes a via gets a patch. TopMetal1 plates 1.61 and 1.635 um apart broke
+  TM1.b (1.64 um), the second because Magic rounds the plates of a MIM cell
+  that is an odd number of grid steps wide. A gate lead landing between two
+  tabs of the gate bar left a Metal2 notch (M2.b).
+
+Steps moved by the extraction
+  The extracted banks carry far more than the 2 to 3 fF a node that the
+  schematics estimated, mostly inside the switch cells: 10 fF from tap to
+  ground in bank90's shunt switches and 4 to 6 fF from drain to ground in
+  the small banks. stage90 stepped 138.8 degrees at typical before it was
+  retuned. Its Pi capacitors were cut from 38 to 25 fF and every coil of
+  every stage was retuned on the extracted banks at the five corners.
+
+Stage match after extraction
+  stage180 and stage90 no longer reach the -20 dB stage match of the plan on
+  the extracted banks. Retuning the coils left stage180 at 16.2 dB and
+  stage90 at 18.9 dB at 60 GHz at typical. A trial that also resized the two
+  MIMs of bank180 gained 0.3 dB, so they were left as drawn. The extra drain to source and drain to gate coupling of the drawn
+  switches is what the coils can't cancel in both states at once. The port
+  return loss of the cascade still holds 11 dB or more.

@@ -594,7 +594,7 @@ proc bank90_half {side name} {
     bank90_fingers $shunt_x 0 24 [expr {-$side}]
 
     # PI CAPACITOR
-    place cpi_$name [expr {6.005 * $side}] 0 0 cap_cmim w 4.81 l 4.81
+    place cpi_$name [expr {5.535 * $side}] 0 0 cap_cmim w 3.87 l 3.87
 
     # GATE RESISTOR
     place rgate_shunt_$name [expr {6.9 * $side}] -8.24 90 rppd w 0.5 l 10 bar 0
@@ -625,7 +625,7 @@ proc bank90_half {side name} {
     }
     bank90_side $side via5 1.89 -0.73 2.51 0.73
     bank90_side $side metal6 1.57 -1.1 4.0 1.1
-    bank90_side $side metal6 6.57 2.0 8.21 9.51
+    bank90_side $side metal6 5.8 1.0 7.44 9.51
 
     # SHUNT GATE
     bank90_side $side metal2 12.04 -8.24 12.24 -6.0
@@ -672,8 +672,8 @@ proc draw_bank90 {} {
     foreach {x1 y1 x2 y2} $bodies { extblock $x1 $y1 $x2 $y2 }
 
     # PORTS
-    pin in metal6 -8.21 9.0 -6.57 9.51
-    pin out metal6 6.57 9.0 8.21 9.51
+    pin in metal6 -7.44 9.0 -5.8 9.51
+    pin out metal6 5.8 9.0 7.44 9.51
     pin tap_in metal6 -13.35 -1.1 -12.85 1.1
     pin tap_out metal6 12.85 -1.1 13.35 1.1
     pin gnd1 metal5 -10.3 -9.51 -9.0 -9.0
