@@ -6,6 +6,7 @@ ISLAPS static driver power, all 32 words in turn
 .include ../circuits/stage45.sp
 .include ../circuits/stage22.sp
 .include ../circuits/stage11.sp
+.include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
 * Each word is held 20 gate time constants, so the gate charging current has

@@ -6,6 +6,7 @@ ISLAPS states, 32 words at the pins, S-parameters from 57 to 64 GHz
 .include ../circuits/stage45.sp
 .include ../circuits/stage22.sp
 .include ../circuits/stage11.sp
+.include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
 .param word=0

@@ -6,6 +6,7 @@ ISLAPS switching, 60 GHz tone through words 0 1 2 4 8 16 31 0
 .include ../circuits/stage45.sp
 .include ../circuits/stage22.sp
 .include ../circuits/stage11.sp
+.include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
 * The post step assumes 4 ns a word and this word order.

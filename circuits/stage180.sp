@@ -10,15 +10,15 @@ Xstrap1 gnd1 vss coil l={8.3p*strap} $ 25 um, 5 um in the bank and 20 um to the 
 Xstrap2 gnd2 vss coil l={8.3p*strap}
 
 * PORT COILS
-Xport_in in vss coil l=143.9p $ tunes out the switch junctions and the idle branch
-Xport_out out vss coil l=144.4p
+Xport_in in vss coil l=146.4p $ tunes out the switch junctions and the idle branch
+Xport_out out vss coil l=146.9p
 
 * LOW-PASS SERIES COIL
-Xlow a1 a2 coil l=140.7p $ a1 and a2 leads (26 um each) folded in
+Xlow a1 a2 coil l=137.4p $ a1 and a2 leads (26 um each) folded in
 
 * HIGH-PASS SHUNT COILS
-Xhigh1 b1 vss coil l=117.4p $ b1 lead (29 um) folded in
-Xhigh2 b2 vss coil l=116.4p $ b2 lead folded in, and b2 carries the bottom plate of Cb with 1 fF more
+Xhigh1 b1 vss coil l=119.0p $ b1 lead (29 um) folded in
+Xhigh2 b2 vss coil l=117.6p $ b2 lead folded in, and b2 carries the bottom plate of Cb with 1 fF more
 
 * LEAD LOADS
 Xload_in in vss cparasitic c={(2+bank_load)*1e-15}

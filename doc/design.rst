@@ -22,26 +22,31 @@ degree stage).
 Stages
 ------
 
-Each stage is a bank (the leaf cell that will be drawn, with the switches, their
+Each stage is a bank (the leaf cell that is drawn, with the switches, their
 rppd gate resistors and the MIM capacitors) surrounded by coils. Coils are
-lumped inductors with Q = 15 at 60 GHz and stay outside the drawn core.
+lumped inductors with Q = 15 at 60 GHz and stay outside the drawn core. Every
+coil value below was tuned on the extracted banks at the five corners.
 
 stage180
   The hybrid stage. Two branches run between the ports, each selected by a
   57.6 um series switch at each end. The phase state takes a low-pass Pi
-  (36 fF MIM plus the switch junction at each node, 138 pH series coil). The
-  reference state takes a high-pass Pi (48 fF series MIM, 117 pH shunt coils).
-  A 142 pH shunt coil on each port tunes out the junctions and the idle
-  branch. The two Pi sections have opposite phase slopes, so the 180 degree
-  step stays within 179.7 to 181.5 degrees over the band at typical. Both
-  states hold the same switch area on, so they lose alike.
+  (36 fF MIM plus the switch junction at each node, 141 pH series coil). The
+  reference state takes a high-pass Pi (48 fF series MIM, 116 and 117 pH shunt
+  coils). A 144 pH shunt coil on each port tunes out the junctions and the
+  idle branch. The two Pi sections have opposite phase slopes, so the 180
+  degree step stays within 179.9 to 182.1 degrees over the band at typical.
+  Both states hold the same switch area on, so they lose alike.
 
 stage90
-  A switched low-pass Pi. In the phase state every switch is off and the Pi is
-  the 105 pH series coil with the bypass switch junctions and the off shunt
-  branches as its capacitors. In the reference state a 55.9 um bypass switch
-  shorts the coil, and a shunt switch at each node grounds a 282 pH coil that
-  cancels the Pi capacitance.
+  A switched low-pass Pi. Its 25 fF MIMs, the bypass switch junctions and the
+  extracted wiring hold the Pi capacitance in both states. In the phase state
+  every switch is off and the Pi is the 100 pH series coil with those
+  capacitors. In the reference state a 27.6 um bypass switch shorts the coil,
+  and a 58.6 um shunt switch at each end grounds a 152 pH coil that resonates
+  the Pi capacitance. A 216 pH drain coil from each tap to vss resonates the
+  off shunt switch, so the branch is nearly open in the phase state and a
+  femtofarad on the tap acts like one on the Pi node. 1 fF more on every bank
+  port moves the step by 1.95 degrees.
 
 stage45, stage22, stage11
   Low-pass T sections in cascade: two for the 22.5 and 11.25 degree bits, three
@@ -66,37 +71,112 @@ Every switch gate is fed through its own rppd resistor of 5 to 13 kohm. The
 gate time constants are 0.27 to 0.49 ns at typical.
 
 Only tunnelling current flows into the gates. The switch gate area held on is
-the same in both states of stage180 (15.0 um2), 12.9 um2 in the reference
+the same in both states of stage180 (15.0 um2), 18.8 um2 in the reference
 state of stage90, and 10.0, 7.0 and 4.1 um2 in the phase states of the 45,
 22.5 and 11.25 degree bits. The largest word is 7 (b2, b1 and b0 high), with
-49.0 um2 on, under the 55 um2 of the plan.
+54.9 um2 on, just under the 55 um2 of the plan. It draws 17.3 nW at typical.
+
+Drawn core
+----------
+
+The five banks are drawn by one Magic script, layout/banks.tcl, from the kit's
+generators for sg13_lv_nmos, rppd and cap_cmim. ``make layout`` writes their
+GDS into build/layout/, and ``make extract`` runs DRC, LVS in netgen, the
+capacitance extraction and the states bench on the extracted banks through
+``signoff run signoff/core.toml``. signoff/islaps.toml simulates the same
+extracted banks. Each bank is mirror-symmetric where its schematic is, every
+ground return keeps its own port, and the switch bodies and resistor guard
+rings are tied to vss inside the bank.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Size (um)
+     - Area (um2)
+     - Ports at the edge
+   * - bank180
+     - 44.4 x 23.4
+     - 1039
+     - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
+   * - bank90
+     - 26.7 x 19.0
+     - 508
+     - in, out, g at the top; tap_in, tap_out at the sides; gnd1, gnd2, g_n, vss at the bottom
+   * - bank45
+     - 50.9 x 15.2
+     - 771
+     - n, x and gnd ports at the top; g, g_n, vss at the bottom
+   * - bank22
+     - 36.3 x 14.8
+     - 535
+     - as bank45
+   * - bank11
+     - 29.9 x 14.2
+     - 425
+     - as bank45
+
+The core takes 3279 um2, a tenth of the plan's 0.03 mm2. RF ports are on
+TopMetal1 and ground returns on Metal5. doc/core.png is drawn from the built
+GDS by layout/picture.py.
+
+.. image:: core.png
+
+The extraction puts more capacitance on the RF nodes than the 2 to 3 fF a node
+that the schematics estimated. Most of it is inside the switch cells, whose
+interleaved Metal1 stripes couple drain to source: about 10 fF across each
+57.6 um switch of bank180, 10 fF from tap to ground in each shunt switch of
+bank90, and 4 to 6 fF from drain to ground in the small banks (x nodes of 5.8
+to 9.4 fF in all). Every coil was retuned on the extracted banks, and the Pi
+capacitors of bank90 were cut from 38 to 25 fF.
 
 Wire inductance
----------------
+~~~~~~~~~~~~~~~
 
 Magic extracts no inductance, so the inductance of the wiring around a bank
-would be in no netlist. Every stage therefore carries it as coils at the stage
-level, which stay in both the schematic and the extracted runs:
+would be in no netlist. Every stage carries it as coils at the stage level,
+which stay in the extracted runs. Each length is the path in the bank from its
+devices to the port, plus 20 um from the bank's edge to the coils or to the
+ground frame, at 0.33 pH/um:
 
-- each bank RF port reaches its stage node through a 6.6 pH lead (about 20 um),
-  folded into the adjoining coil where there is one;
-- each shunt branch that returns RF current to ground inside a bank does so
-  through its own port (gnd1, gnd2, gnd3), joined to vss by a 13 pH strap
-  (about 40 um).
+.. list-table::
+   :header-rows: 1
 
-Switch bodies and the rppd bulk terminals stay on vss. The strap values are
-written as ``13p*strap``, where ``strap`` is 1 by default. The project's own
-row rms_phase_error_long_straps runs the 32 states at every corner with every
-strap 1.5 times its estimate. Note that a port must never be named ``gnd``,
-which ngspice merges with ground.
+   * - Stage
+     - Port leads
+     - Ground straps
+   * - stage180
+     - in, out 30 um (9.9 pH); a and b leads 26 and 29 um, folded into their coils
+     - 25 um (8.3 pH)
+   * - stage90
+     - in, out 30 um (9.9 pH); taps 22 um, folded into their coils
+     - 29 um (9.6 pH)
+   * - stage45, stage22, stage11
+     - n ports 22 um (7.3 pH); x ports 23 um, folded into the drain coils
+     - 32 um (10.6 pH)
 
-First-cut results
------------------
+The strap values are written as ``L*strap``, where ``strap`` is 1 by default.
+The project's own row rms_phase_error_long_straps runs the 32 states at every
+corner with every strap 1.5 times its drawn length. Note that a port must
+never be named ``gnd``, which ngspice merges with ground.
 
-All figures below come from the schematic, with estimated wire loads and
-leads, simulated by ``signoff run signoff/islaps.toml`` in ``make test`` at the
-commit that added this table. None comes from an extracted layout or from the
-model, which are not built yet.
+Extraction margin
+~~~~~~~~~~~~~~~~~
+
+Every stage puts a lead load of 2 fF on each bank port, written as
+``(2+bank_load)*1e-15``. The project's own row rms_phase_error_bank_load runs
+the 32 states at every corner with ``bank_load = 1``, that is 1 fF more on
+every bank port at once.
+
+Results
+-------
+
+All figures below come from ``signoff run signoff/islaps.toml`` on the
+extracted banks, with the driver and the pin buffers as the kit's transistors,
+at commit 95ae92b with the stage90 coils of the next commit. signoff prints
+these rows as met "on the schematic" because the driver has no layout. The
+same rows from ``signoff run signoff/core.toml`` agree to the fourth digit and
+are marked extracted there.
 
 .. list-table::
    :header-rows: 1
@@ -107,62 +187,90 @@ model, which are not built yet.
      - slow_hot
      - slow_cold
      - fast_cold
+     - fast_cold_cap_low
    * - RMS phase error (deg)
      - 8
-     - 0.39
-     - 2.00
+     - 0.73
+     - 3.01
      - 1.05
-     - 1.72
+     - 2.70
+     - 3.60
    * - 180 degree bit over the band (deg)
      - 174 to 186
-     - 179.6 to 181.1
-     - 179.2 to 182.7
-     - 179.8 to 182.6
-     - 179.7 to 181.8
+     - 179.5 to 182.0
+     - 178.8 to 180.9
+     - 180.1 to 185.4
+     - 180.2 to 185.2
+     - 179.4 to 181.0
    * - Worst-state loss (dB)
      - 24
-     - 9.88
-     - 11.29
-     - 11.11
-     - 9.32
+     - 10.91
+     - 12.30
+     - 11.77
+     - 10.31
+     - 11.10
    * - RMS gain error (dB)
      - 2.5
-     - 0.58
-     - 0.93
-     - 0.73
-     - 0.39
+     - 0.75
+     - 1.14
+     - 0.86
+     - 0.50
+     - 0.85
    * - Input return loss (dB)
      - 8
-     - 15.2
-     - 15.5
-     - 14.9
-     - 15.2
+     - 11.0
+     - 11.1
+     - 11.0
+     - 11.8
+     - 9.0
    * - Output return loss (dB)
      - 8
-     - 13.0
-     - 11.0
-     - 12.9
-     - 13.8
+     - 12.4
+     - 12.2
+     - 11.4
+     - 12.8
+     - 10.3
    * - Bit weight error, transient (%)
      - 50
-     - 2.8
+     - 3.9
+     - 12.6
+     - 5.0
      - 4.7
-     - 5.7
-     - 5.9
+     - 8.3
    * - RMS phase error, straps 1.5 times (deg)
      - 8
-     - 0.84
-     - 2.23
-     - 1.44
-     - 2.65
+     - 1.63
+     - 3.53
+     - 2.04
+     - 3.51
+     - 2.02
+   * - RMS phase error, 1 fF more on every bank port (deg)
+     - 8
+     - 3.28
+     - 5.94
+     - 3.49
+     - 1.88
+     - 1.18
+   * - RMS phase error, worst point of the band (deg, stretch)
+     - 8
+     - 10.9
+     - 10.6
+     - 13.2
+     - 13.2
+     - 15.8
 
-The ten fixed-seed mismatch samples at typical give 0.40 to 0.53 degree RMS
-phase error. The static driver power is 15.9 nW at typical, largest in word 7.
+The ten fixed-seed mismatch samples at typical give 0.70 to 0.76 degree RMS
+phase error. The static driver power is 17.3 nW at typical, largest in word 7.
+The slowest word settles within 1 degree in 2.8 ns at typical and 3.5 ns at
+slow_cold, inside the 4 ns that each word is held. Both stretch rows at 60 GHz
+are met. The band row is missed at every corner, worst at 64 GHz.
 
 Stages alone
 ~~~~~~~~~~~~
 
-``make stages`` runs each stage between 50 ohm ports at typical.
+``make stages`` runs each stage between 50 ohm ports at typical, in both
+states, on the extracted banks. The last column is from the same benches with
+``--at bank_load=1``.
 
 .. list-table::
    :header-rows: 1
@@ -172,50 +280,56 @@ Stages alone
      - Step over the band (deg)
      - Loss, reference / phase (dB)
      - Match at 60 GHz / over the band (dB)
+     - Step moved by 1 fF on every bank port (deg)
    * - stage180
-     - 179.78
-     - 179.69 to 181.47
-     - 3.10 / 3.18
-     - 24.2 / 20.8
+     - 180.27
+     - 179.86 to 182.08
+     - 3.08 / 3.21
+     - 16.2 / 13.7
+     - -0.02
    * - stage90
-     - 89.57
-     - 81.76 to 104.58
-     - 2.37 / 1.21
-     - 21.2 / 19.1
+     - 89.55
+     - 80.29 to 108.01
+     - 3.04 / 1.59
+     - 17.6 / 14.6
+     - +1.95
    * - stage45
-     - 45.03
-     - 39.98 to 53.62
-     - 1.85 / 1.85
-     - 27.3 / 21.5
+     - 44.72
+     - 38.34 to 55.42
+     - 2.06 / 1.95
+     - 21.2 / 21.1
+     - -3.27
    * - stage22
-     - 22.48
-     - 20.25 to 26.58
-     - 1.23 / 1.24
-     - 23.2 / 19.6
+     - 22.18
+     - 18.76 to 28.11
+     - 1.35 / 1.14
+     - 21.8 / 19.8
+     - -1.62
    * - stage11
-     - 11.26
-     - 10.00 to 13.13
-     - 0.78 / 0.79
-     - 22.9 / 20.5
+     - 11.17
+     - 9.48 to 13.80
+     - 0.79 / 0.73
+     - 23.5 / 22.0
+     - -1.33
 
-Summed as if they did not interact, these steps give 0.40 degree RMS phase
-error and 0.58 dB RMS gain error over the 32 states. The cascade gives 0.39
-degree and 0.58 dB, so interaction between the stages is below 0.1 degree at
-typical.
+Summed as if they did not interact, these steps give 0.56 degree RMS phase
+error and 0.74 dB RMS gain error over the 32 states. The cascade gives 0.73
+degree and 0.75 dB, so interaction between the stages adds about 0.2 degree at
+typical, against the 0.7 degree of the plan.
 
-The transient bench fits the phase over the last ten cycles of each 4 ns word.
-With its 0.5 ps largest step it reads the bit weights within about 1.5 degrees
-of the S-parameter figures; a run at 0.2 ps agreed within 0.5 degree and took
-2.7 times as long. The slowest word, 0 after 31, settles within 1 degree in
-1.9 ns.
+CROSSINGS_PLACEHOLDER
 
 Open points
 ~~~~~~~~~~~
 
-- stage90 has no lead or strap inductance yet. Its off shunt branches sit
-  close to resonance, so 1 fF more on a tap node moves its step by about 6
-  degrees and drops its band match to 15.7 dB. It must be reworked before the
-  banks are drawn.
-- The stage band match falls to 15 to 16.5 dB at slow_hot in stage22, stage11
-  and stage45. The port return loss of the cascade still holds 11 dB or more.
-- The crossings outside the locked corners have not been run.
+- stage90 spans 80.3 to 108.0 degrees over the band, against the aim of 84 to
+  96. Three reworks are recorded in the design failures. The band row, a
+  stretch row, is missed at every corner.
+- stage180 and stage90 match 16.2 and 17.6 dB at 60 GHz on the extracted
+  banks, short of the -20 dB stage target of the plan. The port return loss
+  of the cascade is 9.0 dB or more at every corner.
+- The 180 degree bit reaches 185.4 degrees at the top of the band at
+  slow_cold, 0.6 degree inside its limit.
+- The small bits move by 1.3 to 3.3 degrees for 1 fF on every bank port, and
+  stage45 the most. Their drain coils sit close to resonance with the
+  extracted drain node.

@@ -157,8 +157,8 @@ copies changed as each case states and then thrown away.
      - 3 fF more on every bank node gave 12.5 to 15.6 degrees RMS. stage90
        moved 22 degrees, about 6 degrees per fF on its tap nodes.
      - Serious
-     - stage90 reworked with drain coils on its taps (1.5 degrees for 1 fF on
-       every bank port), and every stage retuned on the extracted banks.
+     - stage90 reworked with drain coils on its taps (1.95 degrees for 1 fF
+       on every bank port, extracted), and every stage retuned on the extracted banks.
      - The project's own row rms_phase_error_bank_load, 1 fF more on every
        bank port, at five corners.
    * - C3

@@ -112,13 +112,16 @@ Fixed Pi capacitors, switched shunt coils
 Drain coil on each tap (kept)
   A coil from each tap to vss resonates the off switch, so the branch is
   nearly open in the phase state and a tap femtofarad acts like one on the
-  Pi node. 1 fF on every bank port moves the step by 1.5 degrees. The band is
-  83.1 to 98.9 degrees, because the switch resistance (648 ohm um at typical)
+  Pi node. 1 fF on every bank port moved the step by 1.5 degrees on the
+  schematic and 1.95 degrees on the extracted bank after retuning. The band
+  was 83.1 to 98.9 degrees on the schematic and is 80.3 to 108.0 degrees on
+  the extracted bank, because the switch resistance (648 ohm um at typical)
   lowers the Q of the reference-state resonators, and with it the rising lag
   that should cancel the Pi's own slope. A sizing search over every element
-  and up to three times the gate area found no point with less than about
-  14 degrees of spread. The band aim is missed, the sensitivity aim is met,
-  and the reference state loses 3.4 dB against 1.1 dB.
+  on a lumped model of the switch, with up to three times the gate area,
+  found no point with less than about 14 degrees of spread. The band aim is
+  missed, the sensitivity aim is met, and the reference state loses 3.0 dB
+  against 1.6 dB.
 
 Series capacitor in the bypass
   An 87 fF MIM with a 20 pH coil in series with the bypass switch makes the
@@ -167,7 +170,8 @@ Steps moved by the extraction
 Stage match after extraction
   stage180 and stage90 no longer reach the -20 dB stage match of the plan on
   the extracted banks. Retuning the coils left stage180 at 16.2 dB and
-  stage90 at 18.9 dB at 60 GHz at typical. A trial that also resized the two
+  stage90 at 17.6 dB at 60 GHz at typical. stage90 gave up 1.3 dB of
+  this to bring its step movement for 1 fF on every bank port under 2 degrees. A trial that also resized the two
   MIMs of bank180 gained 0.3 dB, so they were left as drawn. The extra drain to source and drain to gate coupling of the drawn
   switches is what the coils can't cancel in both states at once. The port
   return loss of the cascade still holds 11 dB or more.

@@ -18,28 +18,36 @@ b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) -------------------
 
 ## Results
 
-Every figure is from the schematic (no layout is extracted yet), from
-`signoff run signoff/islaps.toml` in `make test` at the commit that added this
-table. Each is the worst of the four corners typ, slow_hot, slow_cold and
-fast_cold, unless a row names one corner.
+The five switch banks are drawn and extracted, and every figure below is
+simulated on the extracted banks with the driver and pin buffers as the kit's
+transistors, by `signoff run` on signoff/islaps.toml and signoff/core.toml in
+`make test` at the commit that added this table. Each is the worst of the five
+corners typ, slow_hot, slow_cold, fast_cold and fast_cold_cap_low, unless a row
+names one corner. The banks pass DRC and LVS.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RMS phase error over 32 states, 60 GHz | at most 8 deg | 2.00 deg (0.39 at typ) | slow_hot | schematic |
-| RMS phase error, 10 mismatch samples | at most 8 deg | 0.53 deg | typ | schematic |
-| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 179.2 to 182.7 deg | slow_hot | schematic |
-| Worst-state insertion loss, 60 GHz | at most 24 dB | 11.3 dB (9.9 at typ) | slow_hot | schematic |
-| RMS gain error, 60 GHz | at most 2.5 dB | 0.93 dB | slow_hot | schematic |
-| Input return loss, 57 to 64 GHz | at least 8 dB | 14.9 dB | slow_cold | schematic |
-| Output return loss, 57 to 64 GHz | at least 8 dB | 11.0 dB | slow_hot | schematic |
-| Static driver power | at most 50 nW | 15.9 nW | typ | schematic |
-| Bit weight error at the pins, transient | at most 50 % | 5.9 % (2.8 at typ) | fast_cold | schematic |
-| Model against transistors | at most 1.5 deg | not built | | |
+| RMS phase error over 32 states, 60 GHz | at most 8 deg | 3.60 deg (0.73 at typ) | fast_cold_cap_low | extracted |
+| RMS phase error, 10 mismatch samples | at most 8 deg | 0.76 deg | typ | extracted |
+| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 178.8 to 185.4 deg | slow_hot, slow_cold | extracted |
+| Worst-state insertion loss, 60 GHz | at most 24 dB | 12.3 dB (10.9 at typ) | slow_hot | extracted |
+| RMS gain error, 60 GHz | at most 2.5 dB | 1.14 dB | slow_hot | extracted |
+| Input return loss, 57 to 64 GHz | at least 8 dB | 9.0 dB | fast_cold_cap_low | extracted |
+| Output return loss, 57 to 64 GHz | at least 8 dB | 10.3 dB | fast_cold_cap_low | extracted |
+| Static driver power | at most 50 nW | 17.3 nW | typ | extracted banks, driver from its schematic |
+| Bit weight error at the pins, transient | at most 50 % | 12.6 % (3.9 at typ) | slow_hot | extracted |
+| Model against transistors | at most 1.5 deg | not built | | model |
 
-Both stretch rows are met on the schematic: RMS phase error at most 5 degrees
-and worst loss at most 18 dB. Noise figure equals the loss, since the RF path
-is passive. The open items are listed in signoff/pending. doc/design.rst has
-the per-corner figures and each stage alone.
+Both stretch rows at 60 GHz are met: RMS phase error at most 5 degrees and
+worst loss at most 18 dB. The RMS phase error at the worst point of the band
+(11 to 16 degrees, at 64 GHz) misses its printed stretch row. Noise figure
+equals the loss, since the RF path is passive. The open items are listed in
+signoff/pending. doc/design.rst has the per-corner figures, each stage alone
+and the crossings outside the locked corners.
+
+![The five banks of the drawn core](doc/core.png)
+
+The picture is drawn from the built GDS by layout/picture.py.
 
 ## Ports
 
@@ -52,18 +60,28 @@ the per-corner figures and each stage alone.
 
 ## Commands
 
+`make test` draws the core, runs the tests of the reduction, then `signoff run`
+on each configuration in signoff/, then prints the open items in
+signoff/pending. CI (.ci/run) calls it.
+
 `make typ` runs the states bench at typical and prints S21 phase, S21 gain, S11
 and S22 against frequency for all 32 states. The Touchstone files are left in
 build/typ/.
 
-`make test` runs the tests of the reduction, then `signoff run` on each
-configuration in signoff/, then prints the open items in signoff/pending. CI
-(.ci/run) calls it.
+`make corners` runs the states bench at every corner and over the fixed-seed
+mismatch samples.
 
 `make stages` runs each stage alone between 50 ohm ports at typical, in both
 states, and prints what the 32 states would give if the stages did not
-interact. `make corners` runs the states bench at every corner and over the
-fixed-seed mismatch samples.
+interact.
+
+`make crossings` runs the states bench once at each crossing of process,
+supply, temperature and passives that the locked corners don't hold, from
+crossings/islaps.toml. CI does not run it.
+
+`make layout` draws the five banks with layout/banks.tcl into build/layout/.
+`make layout extract` then runs DRC, LVS, the extraction and the states bench
+on the extracted banks through `signoff run signoff/core.toml`.
 
 ## Tools
 
@@ -73,7 +91,8 @@ The project needs:
   at every corner and holds each figure to the specification. Only a run that
   ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
   failed is listed in signoff/pending.
-- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45 with OSDI, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
+- KLayout's Python module (`$PYTHON_EXE`) for the picture of the core.
 - Python 3 with venv. The Makefile makes .venv/ from PyPI with numpy, scipy,
   scikit-rf, matplotlib and pytest, at the versions in requirements.txt.
 
@@ -84,6 +103,8 @@ The project needs:
 | circuits/ | One SPICE subcircuit per block: banks (leaf cells), stages, coil, line, driver, top |
 | benches/ | ngspice decks: states, switching, power, and one per stage |
 | islaps/ | The reduction from ngspice results to the specification's figures |
-| tests/ | Tests of the reduction; their inputs in tests/cases/ |
+| layout/ | The Magic script that draws the banks, and the script that draws their picture |
+| crossings/ | Configuration of the crossings outside the locked corners |
+| tests/ | Tests of the reduction, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Design notes, plan review and design failures |
