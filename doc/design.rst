@@ -30,11 +30,13 @@ coil value below was tuned on the extracted banks at the five corners.
 stage180
   The hybrid stage. Two branches run between the ports, each selected by a
   57.6 um series switch at each end. The phase state takes a low-pass Pi
-  (36 fF MIM plus the switch junction at each node, 141 pH series coil). The
-  reference state takes a high-pass Pi (48 fF series MIM, 116 and 117 pH shunt
-  coils). A 144 pH shunt coil on each port tunes out the junctions and the
+  (36 fF MIM plus the switch junction at each node, 137 pH series coil). The
+  reference state takes a high-pass Pi (48 fF series MIM, 118 and 119 pH shunt
+  coils). A 147 pH shunt coil on each port tunes out the junctions and the
   idle branch. The two Pi sections have opposite phase slopes, so the 180
-  degree step stays within 179.9 to 182.1 degrees over the band at typical.
+  degree step stays within 178.4 to 181.4 degrees over the band at typical.
+  It is centred a degree low, because a high capacitor corner lifts the top
+  of the band by about 3 degrees.
   Both states hold the same switch area on, so they lose alike.
 
 stage90
@@ -173,10 +175,9 @@ Results
 
 All figures below come from ``signoff run signoff/islaps.toml`` on the
 extracted banks, with the driver and the pin buffers as the kit's transistors,
-at commit 95ae92b with the stage90 coils of the next commit. signoff prints
-these rows as met "on the schematic" because the driver has no layout. The
-same rows from ``signoff run signoff/core.toml`` agree to the fourth digit and
-are marked extracted there.
+at commit f68393c. signoff prints these rows as met "on the schematic" because
+the driver has no layout. The same rows from ``signoff run signoff/core.toml``
+at that commit are equal and are marked extracted there.
 
 .. list-table::
    :header-rows: 1
@@ -190,80 +191,82 @@ are marked extracted there.
      - fast_cold_cap_low
    * - RMS phase error (deg)
      - 8
-     - 0.73
-     - 3.01
      - 1.05
-     - 2.70
-     - 3.60
+     - 3.73
+     - 1.20
+     - 1.98
+     - 3.14
    * - 180 degree bit over the band (deg)
      - 174 to 186
-     - 179.5 to 182.0
-     - 178.8 to 180.9
-     - 180.1 to 185.4
-     - 180.2 to 185.2
-     - 179.4 to 181.0
+     - 177.8 to 181.3
+     - 177.2 to 180.6
+     - 178.4 to 182.8
+     - 178.6 to 183.0
+     - 177.8 to 180.2
    * - Worst-state loss (dB)
      - 24
-     - 10.91
-     - 12.30
-     - 11.77
+     - 11.01
+     - 12.40
+     - 11.83
      - 10.31
-     - 11.10
+     - 11.18
    * - RMS gain error (dB)
      - 2.5
-     - 0.75
-     - 1.14
-     - 0.86
-     - 0.50
-     - 0.85
+     - 0.76
+     - 1.15
+     - 0.87
+     - 0.51
+     - 0.87
    * - Input return loss (dB)
      - 8
-     - 11.0
-     - 11.1
-     - 11.0
-     - 11.8
-     - 9.0
+     - 10.5
+     - 10.6
+     - 11.7
+     - 11.2
+     - 8.7
    * - Output return loss (dB)
      - 8
-     - 12.4
-     - 12.2
-     - 11.4
-     - 12.8
+     - 12.3
+     - 12.1
+     - 11.6
+     - 13.1
      - 10.3
    * - Bit weight error, transient (%)
      - 50
-     - 3.9
-     - 12.6
-     - 5.0
+     - 5.2
+     - 13.8
      - 4.7
-     - 8.3
+     - 3.4
+     - 7.9
    * - RMS phase error, straps 1.5 times (deg)
      - 8
-     - 1.63
-     - 3.53
-     - 2.04
-     - 3.51
-     - 2.02
+     - 1.73
+     - 4.17
+     - 1.77
+     - 2.77
+     - 1.54
    * - RMS phase error, 1 fF more on every bank port (deg)
      - 8
-     - 3.28
-     - 5.94
-     - 3.49
-     - 1.88
-     - 1.18
+     - 3.84
+     - 6.56
+     - 3.85
+     - 1.82
+     - 1.80
    * - RMS phase error, worst point of the band (deg, stretch)
      - 8
-     - 10.9
-     - 10.6
-     - 13.2
-     - 13.2
-     - 15.8
+     - 10.7
+     - 10.5
+     - 12.3
+     - 12.3
+     - 15.2
 
-The ten fixed-seed mismatch samples at typical give 0.70 to 0.76 degree RMS
+The ten fixed-seed mismatch samples at typical give 1.01 to 1.13 degrees RMS
 phase error. The static driver power is 17.3 nW at typical, largest in word 7.
 The slowest word settles within 1 degree in 2.8 ns at typical and 3.5 ns at
-slow_cold, inside the 4 ns that each word is held. Both stretch rows at 60 GHz
-are met. The band row is missed at every corner, worst at 64 GHz.
+slow_hot, inside the 4 ns that each word is held. Both stretch rows at 60 GHz
+are met. The band row is missed at every corner, worst at a band edge. The
+input return loss at fast_cold_cap_low, 8.7 dB, has the least margin of any
+row.
 
 Stages alone
 ~~~~~~~~~~~~
@@ -282,11 +285,11 @@ states, on the extracted banks. The last column is from the same benches with
      - Match at 60 GHz / over the band (dB)
      - Step moved by 1 fF on every bank port (deg)
    * - stage180
-     - 180.27
-     - 179.86 to 182.08
-     - 3.08 / 3.21
-     - 16.2 / 13.7
-     - -0.02
+     - 178.92
+     - 178.35 to 181.41
+     - 3.00 / 3.28
+     - 15.5 / 13.0
+     - -0.01
    * - stage90
      - 89.55
      - 80.29 to 108.01
@@ -312,12 +315,75 @@ states, on the extracted banks. The last column is from the same benches with
      - 23.5 / 22.0
      - -1.33
 
-Summed as if they did not interact, these steps give 0.56 degree RMS phase
-error and 0.74 dB RMS gain error over the 32 states. The cascade gives 0.73
-degree and 0.75 dB, so interaction between the stages adds about 0.2 degree at
-typical, against the 0.7 degree of the plan.
+Summed as if they did not interact, these steps give 1.29 degrees RMS phase
+error and 0.75 dB RMS gain error over the 32 states. The cascade gives
+1.05 degrees and 0.76 dB, so interaction between the stages stays within the 0.7 degree of
+the plan at typical.
 
-CROSSINGS_PLACEHOLDER
+Crossings
+~~~~~~~~~
+
+Before the corners were closed, the states bench ran once at each crossing of
+the specification's ranges that the locked corners don't hold, with
+``make crossings`` (``signoff sim crossings/islaps.toml states``) on the
+extracted banks at commit f68393c. Every row is met at every crossing, so none
+was added as a corner. The table prints the netlist as "schematic" for the
+same reason as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - RMS phase error (deg)
+     - 180 degree bit (deg)
+     - Worst loss (dB)
+     - RMS gain error (dB)
+     - Return loss in / out (dB)
+   * - ss, 85 C, 1.08 V, res and cap wcs
+     - 2.87
+     - 178.3 to 183.0
+     - 12.73
+     - 1.05
+     - 11.0 / 10.8
+   * - ff, 85 C, 1.08 V, all bcs
+     - 2.48
+     - 178.0 to 180.5
+     - 12.45
+     - 1.15
+     - 9.8 / 11.5
+   * - ss, -40 C, 1.32 V, cap bcs
+     - 1.41
+     - 176.9 to 180.0
+     - 10.74
+     - 0.76
+     - 9.3 / 10.9
+   * - tt, cap wcs
+     - 0.61
+     - 178.4 to 183.0
+     - 11.09
+     - 0.69
+     - 12.0 / 12.0
+   * - tt, cap bcs
+     - 1.50
+     - 177.4 to 180.2
+     - 11.50
+     - 0.93
+     - 9.5 / 11.2
+   * - tt, res wcs
+     - 1.04
+     - 177.8 to 181.3
+     - 10.99
+     - 0.76
+     - 10.5 / 12.3
+   * - tt, res bcs
+     - 1.05
+     - 177.9 to 181.3
+     - 11.03
+     - 0.76
+     - 10.5 / 12.3
+
+Before stage180 was centred a degree low, the first crossing put the 180
+degree bit at 186.00 degrees, on its limit. That is why the step was moved.
 
 Open points
 ~~~~~~~~~~~
@@ -325,11 +391,9 @@ Open points
 - stage90 spans 80.3 to 108.0 degrees over the band, against the aim of 84 to
   96. Three reworks are recorded in the design failures. The band row, a
   stretch row, is missed at every corner.
-- stage180 and stage90 match 16.2 and 17.6 dB at 60 GHz on the extracted
+- stage180 and stage90 match 15.5 and 17.6 dB at 60 GHz on the extracted
   banks, short of the -20 dB stage target of the plan. The port return loss
-  of the cascade is 9.0 dB or more at every corner.
-- The 180 degree bit reaches 185.4 degrees at the top of the band at
-  slow_cold, 0.6 degree inside its limit.
+  of the cascade is 8.7 dB or more at every corner.
 - The small bits move by 1.3 to 3.3 degrees for 1 fF on every bank port, and
   stage45 the most. Their drain coils sit close to resonance with the
   extracted drain node.

@@ -169,9 +169,11 @@ Steps moved by the extraction
 
 Stage match after extraction
   stage180 and stage90 no longer reach the -20 dB stage match of the plan on
-  the extracted banks. Retuning the coils left stage180 at 16.2 dB and
+  the extracted banks. Retuning the coils left stage180 at 15.5 dB and
   stage90 at 17.6 dB at 60 GHz at typical. stage90 gave up 1.3 dB of
   this to bring its step movement for 1 fF on every bank port under 2 degrees. A trial that also resized the two
-  MIMs of bank180 gained 0.3 dB, so they were left as drawn. The extra drain to source and drain to gate coupling of the drawn
+  MIMs of bank180 gained 0.3 dB, so they were left as drawn. Centring the
+  180 degree step a degree low, for margin at the top of the band, cost
+  stage180 another 0.7 dB. The extra drain to source and drain to gate coupling of the drawn
   switches is what the coils can't cancel in both states at once. The port
-  return loss of the cascade still holds 11 dB or more.
+  return loss of the cascade still holds 8.7 dB or more.

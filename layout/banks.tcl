@@ -283,13 +283,8 @@ proc draw_bank45 {} {
     pin vss m1 7.7 $bottom 8.3 [expr {$bottom + 0.3}]
 }
 
-proc draw_bank22 {} {
-    set fixed 4.815
-    set series 2.985
-    set drain 2.11
-    set width 2.44
-    set fingers 11
-
+# Two shunt nodes mirrored about the axis, as bank22 and bank11 have.
+proc shunt_pair {fixed series drain width fingers} {
     # SHUNT NODES
     set span [expr {[dict get [shunt_plan $fixed $series $drain $fingers] span] + 0.5}]
     set node1 [shunt_node 1 [list -$span 1] $fixed $series $drain $width $fingers 1]
@@ -338,59 +333,12 @@ proc draw_bank22 {} {
     pin vss m1 1.7 $bottom 2.3 [expr {$bottom + 0.3}]
 }
 
+proc draw_bank22 {} {
+    shunt_pair 4.815 2.985 2.11 2.44 11  ;# fixed, series and drain MIM, finger width, fingers
+}
+
 proc draw_bank11 {} {
-    set fixed 4.21
-    set series 2.21
-    set drain 1.15
-    set width 2.65
-    set fingers 6
-
-    # SHUNT NODES
-    set span [expr {[dict get [shunt_plan $fixed $series $drain $fingers] span] + 0.5}]
-    set node1 [shunt_node 1 [list -$span 1] $fixed $series $drain $width $fingers 1]
-    set node2 [shunt_node 2 [list $span -1] $fixed $series $drain $width $fingers 0]
-
-    # RESISTOR ROWS
-    # Each gate resistor is centred so that its gate pad lies under its own switch.
-    set ydc [expr {min([dict get $node1 ring], [dict get $node2 ring]) - 1.5}]
-    set y1 [expr {$ydc - 2.4}]
-    set y2 [expr {$ydc - 4.8}]
-    lassign [dict get $node1 tap] xtap ytap
-    set lead1 [dict get $node1 lead]
-    set lead2 [dict get $node2 lead]
-    lassign [shunt_resistor Rdc [expr {$xtap + 9.74}] $ydc 19 -1] dcnode dcvss
-    lassign [shunt_resistor R1 [expr {$lead1 + 10.24}] $y1 20 1] g1 gate1
-    lassign [shunt_resistor R2 [expr {$lead2 - 10.24}] $y2 20 -1] g2 gate2
-
-    # GATE LEADS
-    shunt_gate $node1 $gate1 $y1
-    shunt_gate $node2 $gate2 $y2
-    shunt_stack $g1 $y1 {m2 via2 m3}
-    shunt_stack $g2 $y2 {m2 via2 m3}
-    rect m3 $g2 [expr {$y1 - 0.2}] $g1 [expr {$y1 + 0.2}]
-    rect m3 [expr {$g2 - 0.2}] $y2 [expr {$g2 + 0.2}] $y1
-
-    # DC RETURN
-    shunt_stack $dcnode $ydc {m2 via2 m3 via3 m4}
-    rect m4 [expr {$xtap - 0.1}] [expr {$ydc - 0.2}] [expr {$xtap + 0.1}] $ytap
-    shunt_stack $dcvss $ydc {m2}
-    rect m1 $dcvss [expr {$ydc - 0.1}] [expr {$dcvss + 0.75}] [expr {$ydc + 0.1}]
-
-    # BODY TIES
-    shunt_body $node1 $y1
-    shunt_body $node2 $ydc
-    foreach x {-4 4} {
-        rect m1 [expr {$x - 0.3}] [expr {$y1 + 0.8}] [expr {$x + 0.3}] [expr {$ydc - 0.8}]
-        rect m1 [expr {$x - 0.3}] [expr {$y2 + 0.8}] [expr {$x + 0.3}] [expr {$y1 - 0.8}]
-    }
-
-    # CONTROL PORTS
-    set bottom [expr {$y2 - 1.3}]
-    rect m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] $y2
-    pin g m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] [expr {$bottom + 0.3}]
-    pin g_n m2 -0.15 $bottom 0.15 [expr {$bottom + 0.6}]
-    rect m1 1.7 $bottom 2.3 [expr {$y2 - 0.8}]
-    pin vss m1 1.7 $bottom 2.3 [expr {$bottom + 0.3}]
+    shunt_pair 4.21 2.21 1.15 2.65 6
 }
 
 # BANK180

@@ -21,26 +21,26 @@ b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) -------------------
 The five switch banks are drawn and extracted, and every figure below is
 simulated on the extracted banks with the driver and pin buffers as the kit's
 transistors, by `signoff run` on signoff/islaps.toml and signoff/core.toml in
-`make test` at the commit that added this table. Each is the worst of the five
+`make test` at commit f68393c. Each is the worst of the five
 corners typ, slow_hot, slow_cold, fast_cold and fast_cold_cap_low, unless a row
 names one corner. The banks pass DRC and LVS.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RMS phase error over 32 states, 60 GHz | at most 8 deg | 3.60 deg (0.73 at typ) | fast_cold_cap_low | extracted |
-| RMS phase error, 10 mismatch samples | at most 8 deg | 0.76 deg | typ | extracted |
-| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 178.8 to 185.4 deg | slow_hot, slow_cold | extracted |
-| Worst-state insertion loss, 60 GHz | at most 24 dB | 12.3 dB (10.9 at typ) | slow_hot | extracted |
-| RMS gain error, 60 GHz | at most 2.5 dB | 1.14 dB | slow_hot | extracted |
-| Input return loss, 57 to 64 GHz | at least 8 dB | 9.0 dB | fast_cold_cap_low | extracted |
+| RMS phase error over 32 states, 60 GHz | at most 8 deg | 3.73 deg (1.05 at typ) | slow_hot | extracted |
+| RMS phase error, 10 mismatch samples | at most 8 deg | 1.13 deg | typ | extracted |
+| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 177.2 to 183.0 deg | slow_hot, fast_cold | extracted |
+| Worst-state insertion loss, 60 GHz | at most 24 dB | 12.4 dB (11.0 at typ) | slow_hot | extracted |
+| RMS gain error, 60 GHz | at most 2.5 dB | 1.15 dB | slow_hot | extracted |
+| Input return loss, 57 to 64 GHz | at least 8 dB | 8.7 dB | fast_cold_cap_low | extracted |
 | Output return loss, 57 to 64 GHz | at least 8 dB | 10.3 dB | fast_cold_cap_low | extracted |
 | Static driver power | at most 50 nW | 17.3 nW | typ | extracted banks, driver from its schematic |
-| Bit weight error at the pins, transient | at most 50 % | 12.6 % (3.9 at typ) | slow_hot | extracted |
+| Bit weight error at the pins, transient | at most 50 % | 13.8 % (5.2 at typ) | slow_hot | extracted |
 | Model against transistors | at most 1.5 deg | not built | | model |
 
 Both stretch rows at 60 GHz are met: RMS phase error at most 5 degrees and
 worst loss at most 18 dB. The RMS phase error at the worst point of the band
-(11 to 16 degrees, at 64 GHz) misses its printed stretch row. Noise figure
+(10.5 to 15.2 degrees, at a band edge) misses its printed stretch row. Noise figure
 equals the loss, since the RF path is passive. The open items are listed in
 signoff/pending. doc/design.rst has the per-corner figures, each stage alone
 and the crossings outside the locked corners.
