@@ -1,5 +1,5 @@
 * BANK SURROUNDINGS
-* strap scales every ground strap from its drawn length. bank_load is added, in fF, to the lead
+* strap scales every ground strap from its drawn length. bank_load is added, in fF, to the
 * load of every bank port, to show the margin against an extraction that is off.
 .param strap=1 bank_load=0
 

@@ -69,7 +69,7 @@ Driver and gate bias
 --------------------
 
 Each pin drives an sg13g2_inv_1 giving g_n, and a second inverter gives g.
-Every switch gate is fed through its own rppd resistor of 5 to 13 kohm. The
+Every switch gate is fed through its own rppd resistor of 5 to 10 kohm. The
 gate time constants are 0.27 to 0.49 ns at typical.
 
 Only tunnelling current flows into the gates. The switch gate area held on is

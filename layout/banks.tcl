@@ -188,7 +188,7 @@ proc shunt_node {k frame fixed series drain width fingers tap} {
     pin gnd$k m5 [expr {$origin + $side * ($ufixed + $fixedsize - 0.6)}] -0.3 \
         [expr {$origin + $side * ($ufixed + $fixedsize - 0.1)}] 0
 
-    # The gate bar has a tab under every poly head, so the lead lands on one tab to leave no notch.
+    # The gate bar has a tab under every poly head, so the gate wire lands on one tab to leave no notch.
     set lead [expr {$xcenter + $side * ($fingers % 2 ? 0.0 : 0.255)}]
     return [dict create center $xcenter lead $lead gate [expr {$vcenter - $width / 2.0 - 0.2}] \
         ring [expr {$vcenter - $width / 2.0 - 0.77}] tap $xtap]
