@@ -223,6 +223,15 @@ proc shunt_body {node y} {
     rect m1 [expr {$x + 0.6}] [expr {$y + 0.75}] [expr {$x + 1.0}] [expr {[dict get $node ring] + 0.2}]
 }
 
+# DC return resistor row at ydc: its node pad rises to Metal4 and runs to the tap of node 1,
+# its other pad ties to vss on Metal1.
+proc shunt_return {node vss ydc xtap ytap} {
+    shunt_stack $node $ydc {m2 via2 m3 via3 m4}
+    rect m4 [expr {$xtap - 0.1}] [expr {$ydc - 0.2}] [expr {$xtap + 0.1}] $ytap
+    shunt_stack $vss $ydc {m2}
+    rect m1 $vss [expr {$ydc - 0.1}] [expr {$vss + 0.75}] [expr {$ydc + 0.1}]
+}
+
 proc draw_bank45 {} {
     set outer {3.785 3.28 1.215 2.55 10}  ;# fixed, series and drain MIM, finger width, fingers
     set middle {5.455 3.18 1.67 2.59 10}
@@ -260,10 +269,7 @@ proc draw_bank45 {} {
     rect m3 $g3 [expr {$y2 - 0.2}] $g2 [expr {$y2 + 0.2}]
 
     # DC RETURN
-    shunt_stack $dcnode $ydc {m2 via2 m3 via3 m4}
-    rect m4 [expr {$xtap - 0.1}] [expr {$ydc - 0.2}] [expr {$xtap + 0.1}] $ytap
-    shunt_stack $dcvss $ydc {m2}
-    rect m1 $dcvss [expr {$ydc - 0.1}] [expr {$dcvss + 0.75}] [expr {$ydc + 0.1}]
+    shunt_return $dcnode $dcvss $ydc $xtap $ytap
 
     # BODY TIES
     shunt_body $node1 $yout
@@ -311,10 +317,7 @@ proc shunt_pair {fixed series drain width fingers} {
     rect m3 [expr {$g2 - 0.2}] $y2 [expr {$g2 + 0.2}] $y1
 
     # DC RETURN
-    shunt_stack $dcnode $ydc {m2 via2 m3 via3 m4}
-    rect m4 [expr {$xtap - 0.1}] [expr {$ydc - 0.2}] [expr {$xtap + 0.1}] $ytap
-    shunt_stack $dcvss $ydc {m2}
-    rect m1 $dcvss [expr {$ydc - 0.1}] [expr {$dcvss + 0.75}] [expr {$ydc + 0.1}]
+    shunt_return $dcnode $dcvss $ydc $xtap $ytap
 
     # BODY TIES
     shunt_body $node1 $y1
