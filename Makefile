@@ -7,7 +7,7 @@ LAYOUTS := $(BANKS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUNS := build/signoff
 
-.PHONY: all typ corners stages crossings layout extract test clean
+.PHONY: all typ corners stages model crossings layout extract test datasheet clean
 
 all: test
 
@@ -44,6 +44,11 @@ stages: .venv/ready layout
 	for stage in $(STAGES); do signoff sim signoff/islaps.toml $$stage --corner typ --samples 0 || exit 1; done
 	$(PYTHON) -m islaps.isolated $(RUNS) --corner typ
 
+# CASCADE MODEL AT TYPICAL
+model: .venv/ready layout
+	signoff sim signoff/islaps.toml model --corner typ --samples 0
+	$(PYTHON) -m islaps.model --table $(RUNS)/islaps.sim.model/spec/model/typ
+
 # STATES AT THE CROSSINGS, OUTSIDE CI
 crossings: .venv/ready layout
 	signoff sim crossings/islaps.toml states --samples 0 -j 2 --out build/crossings
@@ -55,6 +60,10 @@ test: .venv/ready layout
 	$(PYTHON) -m islaps.report build/signoff/islaps/spec/values.csv
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# DATASHEET FROM THE LAST RUNS
+datasheet: .venv/ready
+	$(PYTHON) -m islaps.datasheet $(RUNS)
 
 clean:
 	rm -rf build

@@ -44,8 +44,9 @@ corrected, and the last column names the test or run that covers the fix.
        degrees, which alone gives 8.2 degrees RMS.
      - Serious
      - The -20 dB stage match of R2, and an interaction share of 0.7 degree.
-     - The states run at typical against the sum of the isolated stage steps,
-       recorded in the design notes; row rms_phase_error at four corners.
+     - The model bench prints interaction_deg, the RMS phase error of the
+       whole circuit less that of the isolated stage steps, at five corners
+       in every CI run; row rms_phase_error at five corners.
    * - R4
      - Corners pairing high Ron with high capacitance hid the shunt-switch
        resistance. The crossing ss, 85 C, 1.08 V with low capacitance gave 8.3
@@ -79,7 +80,8 @@ corrected, and the last column names the test or run that covers the fix.
        degrees to the model agreement.
      - Minor
      - Each difference is wrapped into (-180, 180].
-     - tests/test_reduction.py, test_wrap_of_a_difference.
+     - tests/test_reduction.py, test_wrap_of_a_difference, and
+       the agreement of a known offset in tests/test_model.py.
    * - M3
      - The CPU estimate left out the layout checks and extracted runs.
      - Minor
@@ -173,5 +175,10 @@ copies changed as each case states and then thrown away.
      - The reduction refuses a Touchstone file written in GHz, so measured
        data can't be reduced.
      - Minor
-     - Not built yet.
-     - Listed as ``reader_formats``.
+     - The reader takes any two-port that scikit-rf reads (Hz to GHz, RI, MA
+       or DB, any reference, renormalised to 50 ohm) and picks the band's
+       points from a denser sweep. It still refuses short rows, values that
+       aren't finite and a sweep without every point of the band.
+     - tests/test_reduction.py, test_measured_file_reduces_like_a_simulated_one
+       (GHz and DB, MHz and MA, kHz and RI against the known delay line) and
+       the refusal of a short sweep and of Y-parameters.

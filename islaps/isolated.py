@@ -11,12 +11,15 @@ from .touchstone import BadResult, centre_index, read
 BITS = {"stage11": 0, "stage22": 1, "stage45": 2, "stage90": 3, "stage180": 4}
 
 
-def isolated_prediction(folders):
-    """RMS phase and gain error of the 32 states if the stages, each measured alone, did not interact."""
+def read_stages(folders):
+    return {name: (read(folders[name] / "reference.s2p"), read(folders[name] / "phase.s2p")) for name in BITS}
+
+
+def isolated_prediction(stages):
+    """RMS phase and gain error of the 32 states if the stages, each simulated alone in both states, did not interact."""
     steps, losses = np.zeros(5), np.zeros(5)
     for name, bit in BITS.items():
-        reference, phase = read(folders[name] / "reference.s2p"), read(folders[name] / "phase.s2p")
-        values = stage_figures(reference, phase)
+        values = stage_figures(*stages[name])
         steps[bit] = values["step_deg"]
         losses[bit] = values["loss_phase_db"] - values["loss_reference_db"]
     words = np.arange(32)
@@ -33,7 +36,7 @@ def main():
     arguments = parser.parse_args()
     folders = {name: Path(arguments.runs) / f"islaps.sim.{name}" / "spec" / name / arguments.corner for name in BITS}
     try:
-        values = isolated_prediction(folders)
+        values = isolated_prediction(read_stages(folders))
     except BadResult as error:
         sys.exit(f"error: {error}")
     figures.print_figures(values)

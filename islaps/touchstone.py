@@ -11,8 +11,32 @@ class BadResult(Exception):
     pass
 
 
+UNITS = {"hz": 1.0, "khz": 1e3, "mhz": 1e6, "ghz": 1e9}
+FORMATS = ("ri", "ma", "db")
+
+
+def options(path, line):
+    """Frequency unit, format and reference of an option line, with the defaults of the format (GHz S MA R 50)."""
+    unit, form, reference = "ghz", "ma", 50.0
+    words = line.lower().split()[1:]
+    while words:
+        word = words.pop(0)
+        if word in UNITS:
+            unit = word
+        elif word in FORMATS:
+            form = word
+        elif word == "r" and words:
+            try:
+                reference = float(words.pop(0))
+            except ValueError:
+                raise BadResult(f"{path}: option line '{line}' has no reference impedance after R") from None
+        elif word != "s":
+            raise BadResult(f"{path}: option line '{line}' is not of S-parameters in Hz, kHz, MHz or GHz and RI, MA or DB")
+    return unit, form, reference
+
+
 def read(path, band=BAND_HZ):
-    """One two-port from an ngspice Touchstone file, refused unless every point of the band is there."""
+    """One two-port from a Touchstone file, in 50 ohm at the band's points, refused unless each of them is there."""
     path = Path(path)
     if not path.is_file():
         raise BadResult(f"{path}: no such file")
@@ -25,7 +49,9 @@ def read(path, band=BAND_HZ):
         if not text:
             continue
         if text.startswith("#"):
-            option = text.lower().split()
+            if option:
+                raise BadResult(f"{path}:{number}: a second option line")
+            option = options(path, text)
             continue
         words = text.split()
         try:
@@ -35,15 +61,24 @@ def read(path, band=BAND_HZ):
         if len(values) != 9 or not np.all(np.isfinite(values)):
             raise BadResult(f"{path}:{number}: a two-port row needs 9 finite numbers, found {len(values)}")
         rows.append(values)
-    if option != ["#", "hz", "s", "ri", "r", "50"]:
-        raise BadResult(f"{path}: option line is {' '.join(option or ['missing'])}, expected '# Hz S RI R 50'")
-    frequencies = np.array([row[0] for row in rows])
-    if len(frequencies) != len(band) or not np.allclose(frequencies, band, rtol=1e-9):
-        raise BadResult(f"{path}: {len(frequencies)} points, expected {len(band)} from {band[0]/1e9:g} to {band[-1]/1e9:g} GHz")
+    if not option:
+        raise BadResult(f"{path}: no option line")
+    unit, _, reference = option
+
+    # BAND POINTS
+    frequencies = np.array([row[0] for row in rows]) * UNITS[unit]
+    points = [np.flatnonzero(np.isclose(frequencies, frequency, rtol=1e-9, atol=0)) for frequency in band]
+    missing = [frequency for frequency, found in zip(band, points) if len(found) != 1]
+    if missing:
+        raise BadResult(f"{path}: {len(frequencies)} points, and {missing[0] / 1e9:g} GHz is missing or repeated; "
+                        f"expected every point from {band[0] / 1e9:g} to {band[-1] / 1e9:g} GHz")
 
     network = skrf.Network(str(path))
-    if network.s.shape != (len(band), 2, 2):
-        raise BadResult(f"{path}: scikit-rf read {network.s.shape}, not a two-port")
+    if network.s.shape != (len(frequencies), 2, 2) or not np.allclose(network.f, frequencies, rtol=1e-9):
+        raise BadResult(f"{path}: scikit-rf read {network.s.shape} at other points, not this two-port")
+    network = network[[found[0] for found in points]]
+    if reference != 50.0:
+        network.renormalize(50.0)
     return network
 
 

@@ -70,6 +70,19 @@ def test_stage_step_is_a_lag():
     assert values["loss_phase_db"] - values["loss_reference_db"] == pytest.approx(0.4, abs=1e-4)
 
 
+# MEASURED FORMATS
+
+@pytest.mark.parametrize("file", ["state_5_ghz_db.s2p", "state_5_mhz_ma.s2p", "state_5_khz_ri.s2p"])
+def test_measured_file_reduces_like_a_simulated_one(file):
+    measured, simulated = read(CASES / "formats" / file), read(CASES / "delay" / "state_5.s2p")
+    reference = read(CASES / "delay" / "state_0.s2p")
+    assert np.allclose(measured.f, simulated.f)
+    assert np.allclose(measured.s, simulated.s, atol=1e-6)
+    step = stage.stage_figures(reference, measured)
+    assert step["step_deg"] == pytest.approx(5 * 11.25 + make_cases.ERRORS_DEG[5], abs=1e-4)
+    assert step["loss_phase_db"] == pytest.approx(make_cases.LOSS_DB[5], abs=1e-6)
+
+
 # WORST STATE
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -107,6 +120,12 @@ def test_bad_file_is_refused(case, file):
     assert done.returncode != 0
     assert file in done.stderr
     assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("file", ["state_5_short_sweep.s2p", "state_5_admittance.s2p"])
+def test_measured_file_without_the_band_or_of_other_parameters_is_refused(file):
+    with pytest.raises(BadResult, match=file):
+        read(CASES / "formats" / file)
 
 
 def test_missing_file_is_refused(tmp_path):
@@ -162,7 +181,7 @@ def test_isolated_prediction_adds_the_bits(tmp_path):
         folders[name].mkdir()
         (folders[name] / "reference.s2p").write_text((CASES / "delay" / "state_0.s2p").read_text())
         (folders[name] / "phase.s2p").write_text((CASES / "delay" / f"state_{1 << bit}.s2p").read_text())
-    values = isolated.isolated_prediction(folders)
+    values = isolated.isolated_prediction(isolated.read_stages(folders))
     errors = make_cases.ERRORS_DEG
     words = np.arange(1, 32)
     expected = np.array([sum(errors[1 << bit] for bit in range(5) if word >> bit & 1) for word in words])

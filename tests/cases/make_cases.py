@@ -29,12 +29,38 @@ def touchstone(transmission, reflection_in, reflection_out, generator="tests/cas
     return "\n".join(lines) + "\n"
 
 
-def delay_state(state):
+def delay_line(state, frequencies=BAND_HZ):
     """A matched delay line whose lag at 60 GHz is n x 11.25 degrees plus its known error."""
     delay = (state * STEP_DEG + ERRORS_DEG[state]) / 360 / 60e9
-    transmission = 10 ** (-LOSS_DB[state] / 20) * np.exp(-2j * np.pi * BAND_HZ * delay)
-    reflection = np.full(len(BAND_HZ), REFLECTION * np.exp(0.3j * state))
+    transmission = 10 ** (-LOSS_DB[state] / 20) * np.exp(-2j * np.pi * frequencies * delay)
+    reflection = np.full(len(frequencies), REFLECTION * np.exp(0.3j * state))
+    return transmission, reflection
+
+
+def delay_state(state):
+    transmission, reflection = delay_line(state)
     return touchstone(transmission, reflection, reflection)
+
+
+# MEASURED FORMATS
+# A network analyser sweeps more points than the band needs, in its own unit and format.
+ANALYSER_HZ = np.linspace(56e9, 65e9, 37)
+UNIT_HZ = {"GHz": 1e9, "MHz": 1e6, "kHz": 1e3}
+
+
+def analyser_file(state, unit, form, frequencies=ANALYSER_HZ):
+    transmission, reflection = delay_line(state, frequencies)
+    lines = ["! delay line written as a network analyser writes it", f"# {unit} S {form} R 50"]
+    for index, frequency in enumerate(frequencies):
+        row = f"{frequency / UNIT_HZ[unit]:.9g}"
+        for value in (reflection[index], transmission[index], transmission[index], reflection[index]):
+            if form == "RI":
+                row += f" {value.real:.12e} {value.imag:.12e}"
+            else:
+                size = 20 * np.log10(abs(value)) if form == "DB" else abs(value)
+                row += f" {size:.12e} {np.degrees(np.angle(value)):.12e}"
+        lines.append(row)
+    return "\n".join(lines) + "\n"
 
 
 def tilt_weight(heavy_end):
@@ -67,7 +93,15 @@ def cases():
     garbled["state_12.s2p"] = "\n".join(rows)
     tilt_low = {f"state_{state}.s2p": tilt_state(state, "low") for state in range(32)}
     tilt_high = {f"state_{state}.s2p": tilt_state(state, "high") for state in range(32)}
-    return {"delay": delay, "truncated": truncated, "garbled": garbled, "tilt_low": tilt_low, "tilt_high": tilt_high}
+    formats = {
+        "state_5_ghz_db.s2p": analyser_file(5, "GHz", "DB"),
+        "state_5_mhz_ma.s2p": analyser_file(5, "MHz", "MA"),
+        "state_5_khz_ri.s2p": analyser_file(5, "kHz", "RI"),
+        "state_5_short_sweep.s2p": analyser_file(5, "GHz", "DB", ANALYSER_HZ[:30]),
+        "state_5_admittance.s2p": analyser_file(5, "GHz", "DB").replace("# GHz S DB", "# GHz Y DB"),
+    }
+    return {"delay": delay, "truncated": truncated, "garbled": garbled, "tilt_low": tilt_low, "tilt_high": tilt_high,
+            "formats": formats}
 
 
 if __name__ == "__main__":

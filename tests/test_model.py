@@ -1,0 +1,122 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+import skrf
+from skrf.network import a2s
+
+from islaps import figures, model
+from islaps.touchstone import BAND_HZ, BadResult
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+FREQUENCY = skrf.Frequency.from_f(BAND_HZ, unit="hz")
+OMEGA = 2 * np.pi * BAND_HZ
+
+
+def delay_line(seconds, loss_db=0.0):
+    transmission = 10 ** (-loss_db / 20) * np.exp(-1j * OMEGA * seconds)
+    s = np.zeros((len(BAND_HZ), 2, 2), dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = transmission
+    return skrf.Network(frequency=FREQUENCY, s=s, z0=50)
+
+
+def l_section(inductance, capacitance):
+    """Series coil then shunt capacitor, which is mismatched and faces each way differently."""
+    abcd = np.zeros((len(BAND_HZ), 2, 2), dtype=complex)
+    abcd[:, 0, 0] = 1 - OMEGA ** 2 * inductance * capacitance
+    abcd[:, 0, 1] = 1j * OMEGA * inductance
+    abcd[:, 1, 0] = 1j * OMEGA * capacitance
+    abcd[:, 1, 1] = 1
+    return skrf.Network(frequency=FREQUENCY, s=a2s(abcd, 50), z0=50)
+
+
+def seconds_of(degrees):
+    return degrees / 360 / 60e9
+
+
+CHAIN = model.chain_of(ROOT / model.TOP)
+WEIGHTS = {"stage11": 11.25, "stage22": 22.5, "stage45": 45.0, "stage90": 90.0, "stage180": 180.0}
+
+
+# TOP LEVEL
+
+def test_chain_follows_the_top_level():
+    stages = [element[1:] for element in CHAIN if element[0] == "stage"]
+    assert stages == [("stage180", 4), ("stage11", 0), ("stage45", 2), ("stage22", 1), ("stage90", 3)]
+    assert [element[1] for element in CHAIN if element[0] == "line"] == [50, 100, 100, 100, 100, 50]
+
+
+def test_broken_path_is_refused():
+    with pytest.raises(BadResult, match="breaks at n5"):
+        model.chain_of(CASES / "model" / "broken_top.sp")
+
+
+# CASCADE OF KNOWN LINES
+
+def test_cascade_of_delay_lines_adds_the_delays():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0), loss_db=0.5)}
+    stages = {name: (delay_line(seconds_of(30.0), 1.0), delay_line(seconds_of(30.0 + weight), 1.5))
+              for name, weight in WEIGHTS.items()}
+    predicted = model.predict(CHAIN, lines, stages)
+    centre = 6
+
+    total_deg = 2 * 10.0 + 4 * 20.0 + 5 * 30.0
+    assert figures.phase_deg(predicted[0].s[centre, 1, 0]) == pytest.approx(figures.wrap_signed(-total_deg), abs=1e-9)
+    assert figures.gain_db(predicted[0].s[centre, 1, 0]) == pytest.approx(-(4 * 0.5 + 5 * 1.0), abs=1e-9)
+    assert np.allclose(model.lags_at(predicted, centre), np.arange(32) * 11.25, atol=1e-9)
+    assert figures.gain_db(predicted[31].s[centre, 1, 0]) == pytest.approx(-(4 * 0.5 + 5 * 1.5), abs=1e-9)
+    bit180 = figures.lag_deg(figures.phase_deg(predicted[0].s[:, 1, 0]), figures.phase_deg(predicted[16].s[:, 1, 0]))
+    assert np.allclose(bit180, 180 * BAND_HZ / 60e9, atol=1e-9)
+
+
+def test_cascade_catches_a_sign_slip_in_a_stage():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0))}
+    stages = {name: (delay_line(0.0), delay_line(seconds_of(weight))) for name, weight in WEIGHTS.items()}
+    stages["stage45"] = (delay_line(0.0), delay_line(seconds_of(-45.0)))
+    lags = model.lags_at(model.predict(CHAIN, lines, stages), 6)
+    assert lags[4] == pytest.approx(315.0, abs=1e-9)
+    assert figures.rms_phase_error(-lags) > 40
+
+
+# ORDER
+
+def test_swapped_stage_order_changes_the_result():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0))}
+    stages = {name: (l_section(60e-12 + 10e-12 * index, 20e-15), l_section(150e-12 + 10e-12 * index, 60e-15))
+              for index, name in enumerate(WEIGHTS)}
+    swapped = list(CHAIN)
+    first, second = swapped.index(("stage", "stage180", 4)), swapped.index(("stage", "stage11", 0))
+    swapped[first], swapped[second] = swapped[second], swapped[first]
+
+    plan = model.lags_at(model.predict(CHAIN, lines, stages), 6)
+    other = model.lags_at(model.predict(swapped, lines, stages), 6)
+    assert np.max(np.abs(figures.wrap_signed(plan - other))) > 1.0
+
+
+# AGREEMENT
+
+def test_agreement_of_a_known_offset():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0))}
+    stages = {name: (l_section(60e-12, 20e-15), l_section(150e-12, 60e-15)) for name in WEIGHTS}
+    predicted = model.predict(CHAIN, lines, stages)
+    values, _ = model.model_figures(CHAIN, lines, stages, predicted)
+    assert values["agreement_deg"] == pytest.approx(0.0, abs=1e-9)
+
+    shifted = [network.copy() for network in predicted]
+    shifted[7].s = shifted[7].s * np.exp(-1j * np.radians(4.0))
+    values, _ = model.model_figures(CHAIN, lines, stages, shifted)
+    assert values["agreement_deg"] == pytest.approx(np.sqrt(16 / 32), abs=1e-9)
+
+
+# DECKS
+
+def test_deck_takes_cells_from_the_netlist_and_the_rest_by_full_path():
+    text = model.deck(ROOT / "benches" / "states.sp", "/run/header.spice", CASES / "model" / "netlist.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("ISLAPS states")
+    assert lines[1:3] == [".include /run/header.spice", f".include {CASES / 'model' / 'netlist.spice'}"]
+    assert f".include {ROOT / 'circuits' / 'stage45.sp'}" in lines
+    assert not any(line.endswith("driver.sp") for line in lines)
+    assert text.count(".subckt sg13g2_buf_1") == 1
+    assert text.index(".subckt sg13g2_buf_1") < text.index("Xbuf0")

@@ -60,8 +60,8 @@ The picture is drawn from the built GDS by layout/picture.py.
 
 ## Commands
 
-`make test` draws the core, runs the tests of the reduction, then `signoff run`
-on each configuration in signoff/, then prints the open items in
+`make test` draws the core, runs the tests of the reduction and the model, then
+`signoff run` on each configuration in signoff/, then prints the open items in
 signoff/pending. CI (.ci/run) calls it.
 
 `make typ` runs the states bench at typical and prints S21 phase, S21 gain, S11
@@ -83,6 +83,14 @@ crossings/islaps.toml. CI does not run it.
 `make layout extract` then runs DRC, LVS, the extraction and the states bench
 on the extracted banks through `signoff run signoff/core.toml`.
 
+`make model` runs the model bench at typical. It simulates each stage alone in
+both states and each line, cascades them in the order of the top level, and
+prints every state's predicted lag and gain beside those of the whole circuit
+as transistors.
+
+`make datasheet` builds doc/datasheet.md and its plots from the last
+`signoff run` of each configuration, so it follows `make test`.
+
 ## Tools
 
 The project needs:
@@ -94,17 +102,17 @@ The project needs:
 - ngspice 45 with OSDI, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
 - KLayout's Python module (`$PYTHON_EXE`) for the picture of the core.
 - Python 3 with venv. The Makefile makes .venv/ from PyPI with numpy, scipy,
-  scikit-rf, matplotlib and pytest, at the versions in requirements.txt.
+  scikit-rf, matplotlib, Pillow and pytest, at the versions in requirements.txt.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block: banks (leaf cells), stages, coil, line, driver, top |
-| benches/ | ngspice decks: states, switching, power, and one per stage |
-| islaps/ | The reduction from ngspice results to the specification's figures |
+| benches/ | ngspice decks: states, switching, power, one per stage and one for the lines |
+| islaps/ | The reduction from ngspice results to the specification's figures, the cascade model and the datasheet |
 | layout/ | The Magic script that draws the banks, and the script that draws their picture |
 | crossings/ | Configuration of the crossings outside the locked corners |
-| tests/ | Tests of the reduction, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tests of the reduction, the model and the datasheet, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Design notes, plan review and design failures |
