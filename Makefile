@@ -56,6 +56,8 @@ crossings: .venv/ready layout
 
 test: .venv/ready layout
 	$(PYTHON) -m pytest -q tests
+	mkdir -p $(RUNS)
+	git describe --always --abbrev=7 --dirty=" with uncommitted changes" > $(RUNS)/commit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	$(PYTHON) -m islaps.report build/signoff/islaps/spec/values.csv
 	@echo "Open items (signoff/pending):"

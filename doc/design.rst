@@ -175,9 +175,10 @@ Results
 
 All figures below come from ``signoff run signoff/islaps.toml`` on the
 extracted banks, with the driver and the pin buffers as the kit's transistors,
-at commit f68393c. signoff prints these rows as met "on the schematic" because
-the driver has no layout. The same rows from ``signoff run signoff/core.toml``
-at that commit are equal and are marked extracted there.
+at commit a4e105f (the figures are unchanged since f68393c). signoff prints
+these rows as met "on the schematic" because the driver has no layout. The
+same rows from ``signoff run signoff/core.toml`` at that commit are equal and
+are marked extracted there.
 
 .. list-table::
    :header-rows: 1
@@ -317,8 +318,115 @@ states, on the extracted banks. The last column is from the same benches with
 
 Summed as if they did not interact, these steps give 1.29 degrees RMS phase
 error and 0.75 dB RMS gain error over the 32 states. The cascade gives
-1.05 degrees and 0.76 dB, so interaction between the stages stays within the 0.7 degree of
-the plan at typical.
+1.05 degrees and 0.76 dB, so interaction between the stages stays within the
+0.7 degree of the plan at typical. It does not at every corner (see below).
+
+Cascade model
+~~~~~~~~~~~~~
+
+The model is the command bench ``model`` (islaps/model.py), and ``make model``
+runs it at typical. It reads the RF path of the top level from rf_in to rf_out,
+so it follows any change of the stage order. At its corner it simulates each
+stage alone between 50 ohm ports in both states (the stage benches), each line
+length (benches/line.sp) and the 32 states of the whole circuit (the states
+bench), all on the same extracted banks. State n is predicted as the chain of
+the six lines and of each stage in the state that its bit selects. Its lag
+behind state 0 at 60 GHz is compared with that of the transistors, each
+difference wrapped into (-180, 180], and the RMS over the 32 states is the
+agreement.
+
+A stage meets its neighbours only at its two RF ports and at vss, and the gates
+are held at DC, so the chain of two-ports is exact up to numerical noise. The
+agreement is 0.02 degree at every corner, against 1.5 degrees at typical. The
+model's RMS phase error and worst loss are held to the specification's limits
+at every corner by the project's own rows model_rms_phase_error and
+model_worst_loss, so a slip in a stage shows in the model's figures as well as
+in the states rows.
+
+The interaction is the RMS phase error of the whole circuit less that predicted
+from the stage steps alone. It grows where the two stages with the weakest
+match, stage180 and stage90, are worst matched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Agreement (deg)
+     - Model RMS phase error (deg)
+     - Model worst loss (dB)
+     - Interaction (deg)
+     - Match of stage180 / stage90 (dB)
+   * - typ
+     - 0.016
+     - 1.03
+     - 11.01
+     - -0.24
+     - 15.5 / 17.6
+   * - slow_hot
+     - 0.017
+     - 3.71
+     - 12.40
+     - -1.23
+     - 14.6 / 16.2
+   * - slow_cold
+     - 0.014
+     - 1.19
+     - 11.83
+     - +0.20
+     - 16.5 / 18.1
+   * - fast_cold
+     - 0.017
+     - 1.99
+     - 10.31
+     - +0.07
+     - 16.0 / 18.6
+   * - fast_cold_cap_low
+     - 0.020
+     - 3.15
+     - 11.18
+     - +1.47
+     - 13.2 / 15.1
+
+All figures are from the model bench in ``signoff run signoff/islaps.toml`` at
+commit a4e105f. At fast_cold_cap_low and slow_hot the interaction is about
+twice the 0.7 degree share of the plan, so it stays listed with the stage match
+in signoff/pending. The rows hold with a margin of 4.3 degrees all the same.
+
+Noise figure is taken from the model as equal to the loss, since the RF path
+is passive. At 60 GHz at typical it is 8.8 to 11.0 dB over the 32 states, and
+the worst over the band and the corners is 17.8 dB (state 16 at 57 GHz,
+fast_cold_cap_low). The datasheet lists it for every state.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the
+project. It reruns the row named below at every corner, and the fault is
+caught when that row fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - bank11_finger
+     - bank11 drawn with 5 switch fingers instead of 6
+     - LVS in signoff/core.toml
+   * - stage45_coil
+     - the middle drain coil of stage45 entered as 23.95 pH for 239.5 pH
+     - row model_rms_phase_error (11.3 degrees at typical)
+   * - stage180_coil
+     - the first high-pass shunt coil of stage180 entered as 11.90 pH for
+       119.0 pH
+     - row bit180_high (206.9 degrees at typical)
+   * - driver_swap
+     - the two inverters of bit 3 wired so that g3 and g3_n swap
+     - row rms_phase_error (128.8 degrees at typical)
+
+The figures in the last column are from ``signoff sim`` of the row's bench at
+typical on a patched copy. In ``signoff run`` at commit a4e105f every fault was
+caught.
 
 Crossings
 ~~~~~~~~~
@@ -393,7 +501,8 @@ Open points
   stretch row, is missed at every corner.
 - stage180 and stage90 match 15.5 and 17.6 dB at 60 GHz on the extracted
   banks, short of the -20 dB stage target of the plan. The port return loss
-  of the cascade is 8.7 dB or more at every corner.
+  of the cascade is 8.7 dB or more at every corner, but the interaction
+  between the stages reaches 1.5 degrees at fast_cold_cap_low.
 - The small bits move by 1.3 to 3.3 degrees for 1 fF on every bank port, and
   stage45 the most. Their drain coils sit close to resonance with the
   extracted drain node.

@@ -6,7 +6,6 @@ import io
 import json
 import math
 import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -31,9 +30,6 @@ MODEL_FIGURES = ["agreement_deg", "interaction_deg", "model_rms_phase_error_deg"
 
 # The driver sets the figures of these benches, and the driver is never drawn.
 DRIVER_BENCHES = {"power", "switching"}
-
-# Written by this script, so a regenerated datasheet does not count as a change to the design.
-OUTPUTS = re.compile(r"doc/datasheet(\.md|_\w+\.png)$")
 
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
@@ -243,16 +239,15 @@ def changed_inputs(report, root):
     return sorted(set(changed))
 
 
-def commit_name(root):
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
-                                check=True).stdout.strip()
-        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
-                                capture_output=True, text=True, check=True).stdout.splitlines()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise MissingInput(f"git can't name the commit: {error}") from None
-    changes = [line for line in status if not OUTPUTS.search(line[3:].strip())]
-    return commit + (" with uncommitted changes" if changes else "")
+def run_commit(build_folder):
+    """The commit that make test recorded before its runs, with a mark if the tree held changes then."""
+    path = Path(build_folder) / "commit"
+    if not path.is_file():
+        raise MissingInput(f"{path}: no such file; make test records there the commit of its runs")
+    commit = path.read_text().strip()
+    if not commit:
+        raise MissingInput(f"{path}: empty")
+    return commit
 
 
 # STATES AND MODEL
@@ -441,7 +436,7 @@ def results_table(lines):
 def build(build_folder, model_folder, root, doc):
     build_folder, root, doc = Path(build_folder), Path(root), Path(doc)
     model_folder = Path(model_folder) if model_folder else build_folder / "islaps" / "spec" / "model"
-    commit = commit_name(root)
+    commit = run_commit(build_folder)
     runs = {name: Run(name, build_folder, root) for name in CONFIGS}
     islaps, core = runs["islaps"], runs["core"]
     corners = islaps.corners

@@ -30,6 +30,7 @@ def make_tree(root):
 
     build = root / "build" / "signoff"
     run = CASE / "run"
+    write(build / "commit", (run / "commit").read_text())
     for name in ("islaps", "core"):
         write(build / name / "spec" / "values.csv", (run / "values.csv").read_text())
         write(build / name / "report.json", (run / "report.json").read_text())
@@ -50,8 +51,7 @@ def make_tree(root):
 
 
 @pytest.fixture
-def tree(tmp_path, monkeypatch):
-    monkeypatch.setattr(datasheet, "commit_name", lambda root: "abc1234")
+def tree(tmp_path):
     return make_tree(tmp_path)
 
 
@@ -108,7 +108,7 @@ def test_command_names_a_missing_run(tmp_path):
     done = subprocess.run([sys.executable, "-m", "islaps.datasheet", str(tmp_path / "nowhere"), "--doc",
                            str(tmp_path)], capture_output=True, text=True, cwd=PROJECT)
     assert done.returncode != 0
-    assert "nowhere/islaps/report.json: no such file" in done.stderr
+    assert "nowhere/commit: no such file" in done.stderr
     assert not (tmp_path / "datasheet.md").exists()
 
 

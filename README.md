@@ -18,12 +18,13 @@ b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) -------------------
 
 ## Results
 
-The five switch banks are drawn and extracted, and every figure below is
-simulated on the extracted banks with the driver and pin buffers as the kit's
+The five switch banks are drawn and extracted. Every figure below is
+simulated on the extracted banks, with the driver and pin buffers as the kit's
 transistors, by `signoff run` on signoff/islaps.toml and signoff/core.toml in
-`make test` at commit f68393c. Each is the worst of the five
-corners typ, slow_hot, slow_cold, fast_cold and fast_cold_cap_low, unless a row
-names one corner. The banks pass DRC and LVS.
+`make test` at commit a4e105f, or predicted by the cascade model of the same
+run. Each is the worst of the five corners typ, slow_hot, slow_cold, fast_cold
+and fast_cold_cap_low, unless a row names one corner. The banks pass DRC and
+LVS, and both runs end in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -35,15 +36,21 @@ names one corner. The banks pass DRC and LVS.
 | Input return loss, 57 to 64 GHz | at least 8 dB | 8.7 dB | fast_cold_cap_low | extracted |
 | Output return loss, 57 to 64 GHz | at least 8 dB | 10.3 dB | fast_cold_cap_low | extracted |
 | Static driver power | at most 50 nW | 17.3 nW | typ | extracted banks, driver from its schematic |
-| Bit weight error at the pins, transient | at most 50 % | 13.8 % (5.2 at typ) | slow_hot | extracted |
-| Model against transistors | at most 1.5 deg | not built | | model |
+| Bit weight error at the pins, transient | at most 50 % | 13.8 % (5.2 at typ) | slow_hot | extracted banks, driver from its schematic |
+| Model against transistors | at most 1.5 deg | 0.016 deg | typ | model against extracted |
+| RMS phase error predicted by the model | at most 8 deg | 3.71 deg | slow_hot | model |
+| Worst-state loss predicted by the model | at most 24 dB | 12.4 dB | slow_hot | model |
 
 Both stretch rows at 60 GHz are met: RMS phase error at most 5 degrees and
 worst loss at most 18 dB. The RMS phase error at the worst point of the band
-(10.5 to 15.2 degrees, at a band edge) misses its printed stretch row. Noise figure
-equals the loss, since the RF path is passive. The open items are listed in
-signoff/pending. doc/design.rst has the per-corner figures, each stage alone
-and the crossings outside the locked corners.
+(10.5 to 15.2 degrees, at a band edge) misses its printed stretch row. Noise
+figure equals the loss, since the RF path is passive, and is taken from the
+model: 8.8 to 11.0 dB at 60 GHz at typical, and 17.8 dB at worst over the band
+and the corners (state 16 at 57 GHz, fast_cold_cap_low). The open items are
+listed in signoff/pending. The datasheet, built by `make datasheet`, has every
+row with its source, and its plots. The design notes have the per-corner
+figures, each stage alone, the cascade model and the crossings outside the
+locked corners.
 
 ![The five banks of the drawn core](doc/core.png)
 
