@@ -1,5 +1,4 @@
 import argparse
-import csv
 import datetime
 import hashlib
 import io
@@ -18,6 +17,7 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from . import figures  # noqa: E402
+from .report import read_rows as read_lines  # noqa: E402
 from .states import read_states  # noqa: E402
 from .touchstone import BadResult  # noqa: E402
 
@@ -80,24 +80,13 @@ def limit_text(spec):
 
 def read_rows(path):
     """Every value of a signoff values.csv as row -> [(where, value)], in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise MissingInput(f"{path}: no such file; run signoff first")
+    try:
+        lines = read_lines(path)
+    except (FileNotFoundError, ValueError) as error:
+        raise MissingInput(str(error)) from None
     rows = {}
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise MissingInput(f"{path}: header is {reader.fieldnames}, expected row,where,value,unit,netlist")
-        for line in reader:
-            if None in line or None in line.values():
-                raise MissingInput(f"{path}:{reader.line_num}: expected {len(reader.fieldnames)} fields")
-            try:
-                value = float(line["value"])
-            except ValueError:
-                raise MissingInput(f"{path}:{reader.line_num}: value {line['value']!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MissingInput(f"{path}:{reader.line_num}: value {line['value']} is not finite")
-            rows.setdefault(line["row"], []).append((line["where"], value))
+    for name, where, value, _, _ in lines:
+        rows.setdefault(name, []).append((where, value))
     return rows
 
 

@@ -15,10 +15,10 @@ def read_stages(folders):
     return {name: (read(folders[name] / "reference.s2p"), read(folders[name] / "phase.s2p")) for name in BITS}
 
 
-def isolated_prediction(stages):
+def isolated_prediction(stages, bits=BITS):
     """RMS phase and gain error of the 32 states if the stages, each simulated alone in both states, did not interact."""
     steps, losses = np.zeros(5), np.zeros(5)
-    for name, bit in BITS.items():
+    for name, bit in bits.items():
         values = stage_figures(*stages[name])
         steps[bit] = values["step_deg"]
         losses[bit] = values["loss_phase_db"] - values["loss_reference_db"]

@@ -76,7 +76,7 @@ def model_figures(chain, lines, stages, transistors):
     centre = centre_index(predicted[0])
     own = figures.state_figures(predicted, centre)
     measured = figures.state_figures(transistors, centre)
-    isolated = isolated_prediction(stages)
+    isolated = isolated_prediction(stages, {element[1]: element[2] for element in chain if element[0] == "stage"})
     values = {
         "agreement_deg": figures.agreement(lags_at(predicted, centre), lags_at(transistors, centre)),
         "model_rms_phase_error_deg": own["rms_phase_error_deg"],

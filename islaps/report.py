@@ -1,5 +1,6 @@
 import argparse
 import csv
+import math
 import sys
 from collections import defaultdict
 from pathlib import Path
@@ -7,21 +8,38 @@ from pathlib import Path
 CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_cold_cap_low"]
 
 
-def read_values(path):
+def read_rows(path):
+    """Every line of a signoff values.csv as (row, where, value, unit, netlist), refused unless each value is a finite number."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file; run signoff first")
-    table = defaultdict(dict)
-    units = {}
+    lines = []
     with path.open() as handle:
         reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value", "unit", "netlist"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: header is {reader.fieldnames}, expected row,where,value,unit,netlist")
         for row in reader:
             if None in row or None in row.values():
                 raise ValueError(f"{path}:{reader.line_num}: expected {len(reader.fieldnames)} fields")
-            corner, _, variant = row["where"].partition(" ")
-            column = corner if not variant.startswith("sample") else f"{corner} samples"
-            table[row["row"]].setdefault(column, []).append(float(row["value"]))
-            units[row["row"]] = (row["unit"], row["netlist"])
+            try:
+                value = float(row["value"])
+            except ValueError:
+                raise ValueError(f"{path}:{reader.line_num}: value {row['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{reader.line_num}: value {row['value']} is not finite")
+            lines.append((row["row"], row["where"], value, row["unit"], row["netlist"]))
+    return lines
+
+
+def read_values(path):
+    """Row -> corner -> values, with the mismatch samples of a corner in a column of their own."""
+    table = defaultdict(dict)
+    units = {}
+    for name, where, value, unit, netlist in read_rows(path):
+        corner, _, variant = where.partition(" ")
+        column = corner if not variant.startswith("sample") else f"{corner} samples"
+        table[name].setdefault(column, []).append(value)
+        units[name] = (unit, netlist)
     return table, units
 
 

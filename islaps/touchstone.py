@@ -16,23 +16,22 @@ FORMATS = ("ri", "ma", "db")
 
 
 def options(path, line):
-    """Frequency unit, format and reference of an option line, with the defaults of the format (GHz S MA R 50)."""
-    unit, form, reference = "ghz", "ma", 50.0
+    """Frequency unit and reference of an option line, with the defaults of the format (GHz R 50).
+    The data format is left to scikit-rf, once it is known to be one of its three."""
+    unit, reference = "ghz", 50.0
     words = line.lower().split()[1:]
     while words:
         word = words.pop(0)
         if word in UNITS:
             unit = word
-        elif word in FORMATS:
-            form = word
         elif word == "r" and words:
             try:
                 reference = float(words.pop(0))
             except ValueError:
                 raise BadResult(f"{path}: option line '{line}' has no reference impedance after R") from None
-        elif word != "s":
+        elif word not in FORMATS and word != "s":
             raise BadResult(f"{path}: option line '{line}' is not of S-parameters in Hz, kHz, MHz or GHz and RI, MA or DB")
-    return unit, form, reference
+    return unit, reference
 
 
 def read(path, band=BAND_HZ):
@@ -63,7 +62,7 @@ def read(path, band=BAND_HZ):
         rows.append(values)
     if not option:
         raise BadResult(f"{path}: no option line")
-    unit, _, reference = option
+    unit, reference = option
 
     # BAND POINTS
     frequencies = np.array([row[0] for row in rows]) * UNITS[unit]
