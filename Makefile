@@ -7,7 +7,7 @@ LAYOUTS := $(BANKS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUNS := build/signoff
 
-.PHONY: all typ corners stages model crossings layout extract test datasheet clean
+.PHONY: all typ corners stages model crossings layout extract test slips datasheet clean
 
 all: test
 
@@ -62,6 +62,10 @@ test: .venv/ready layout
 	$(PYTHON) -m islaps.report build/signoff/islaps/spec/values.csv
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# PLANTED SLIPS IN THE CODE, EACH ON A COPY
+slips: .venv/ready
+	tests/slips/run.sh
 
 # DATASHEET FROM THE LAST RUNS
 datasheet: .venv/ready

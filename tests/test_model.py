@@ -21,14 +21,30 @@ def delay_line(seconds, loss_db=0.0):
     return skrf.Network(frequency=FREQUENCY, s=s, z0=50)
 
 
-def l_section(inductance, capacitance):
+def l_section_abcd(inductance, capacitance):
     """Series coil then shunt capacitor, which is mismatched and faces each way differently."""
     abcd = np.zeros((len(BAND_HZ), 2, 2), dtype=complex)
     abcd[:, 0, 0] = 1 - OMEGA ** 2 * inductance * capacitance
     abcd[:, 0, 1] = 1j * OMEGA * inductance
     abcd[:, 1, 0] = 1j * OMEGA * capacitance
     abcd[:, 1, 1] = 1
-    return skrf.Network(frequency=FREQUENCY, s=a2s(abcd, 50), z0=50)
+    return abcd
+
+
+def l_section(inductance, capacitance):
+    return skrf.Network(frequency=FREQUENCY, s=a2s(l_section_abcd(inductance, capacitance), 50), z0=50)
+
+
+def s_of_abcd(abcd, impedance=50.0):
+    """S-parameters of a two-port from its ABCD matrix, written out rather than taken from scikit-rf."""
+    a, b, c, d = abcd[:, 0, 0], abcd[:, 0, 1] / impedance, abcd[:, 1, 0] * impedance, abcd[:, 1, 1]
+    denominator = a + b + c + d
+    s = np.empty_like(abcd)
+    s[:, 0, 0] = (a + b - c - d) / denominator
+    s[:, 0, 1] = 2 * (a * d - b * c) / denominator
+    s[:, 1, 0] = 2 / denominator
+    s[:, 1, 1] = (-a + b - c + d) / denominator
+    return s
 
 
 def seconds_of(degrees):
@@ -92,6 +108,25 @@ def test_swapped_stage_order_changes_the_result():
     plan = model.lags_at(model.predict(CHAIN, lines, stages), 6)
     other = model.lags_at(model.predict(swapped, lines, stages), 6)
     assert np.max(np.abs(figures.wrap_signed(plan - other))) > 1.0
+
+
+def test_cascade_is_the_abcd_product_from_rf_in():
+    sections = {"line": {50: (120e-12, 45e-15), 100: (80e-12, 30e-15)}}
+    sections.update({name: ((60e-12 + 10e-12 * index, 20e-15), (150e-12 + 10e-12 * index, 60e-15 + 5e-15 * index))
+                     for index, name in enumerate(WEIGHTS)})
+    lines = {length: l_section(*values) for length, values in sections["line"].items()}
+    stages = {name: (l_section(*sections[name][0]), l_section(*sections[name][1])) for name in WEIGHTS}
+    predicted = model.predict(CHAIN, lines, stages)
+
+    assert CHAIN[0] == ("line", 50)
+    for word in range(32):
+        product = np.broadcast_to(np.eye(2, dtype=complex), (len(BAND_HZ), 2, 2))
+        for element in CHAIN:
+            if element[0] == "line":
+                product = product @ l_section_abcd(*sections["line"][element[1]])
+            else:
+                product = product @ l_section_abcd(*sections[element[1]][word >> element[2] & 1])
+        assert np.allclose(predicted[word].s, s_of_abcd(product), atol=1e-9), f"state {word}"
 
 
 # AGREEMENT

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import skrf
 
 from islaps import crossings, figures, isolated, report, stage, states, tone
-from islaps.touchstone import BadResult, read
+from islaps.touchstone import BAND_HZ, BadResult, read
 
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(CASES))
@@ -52,6 +53,13 @@ def test_delay_line_gain_and_match():
     assert values["worst_loss_db"] == pytest.approx(make_cases.LOSS_DB.max(), abs=1e-4)
     assert values["worst_loss_state"] == 31
     assert values["return_loss_in_db"] == pytest.approx(20.0, abs=1e-4)
+
+
+def test_each_return_loss_is_read_from_its_own_port():
+    networks, centre = states.read_states(CASES / "unmatched")
+    values = figures.state_figures(networks, centre)
+    assert values["return_loss_in_db"] == pytest.approx(-20 * np.log10(0.2), abs=1e-4)
+    assert values["return_loss_out_db"] == pytest.approx(-20 * np.log10((0.15 + 0.004 * 31) * 1.1), abs=1e-4)
 
 
 def test_delay_line_band_error_is_worst_at_the_top():
@@ -111,7 +119,8 @@ def test_band_error_found_at_either_end(case, worst_ghz, weight_at_60):
 
 # BAD INPUT
 
-@pytest.mark.parametrize("case, file", [("truncated", "state_7.s2p"), ("garbled", "state_12.s2p")])
+@pytest.mark.parametrize("case, file", [("truncated", "state_7.s2p"), ("garbled", "state_12.s2p"),
+                                        ("short_row", "state_9.s2p")])
 def test_bad_file_is_refused(case, file):
     with pytest.raises(BadResult, match=file):
         states.read_states(CASES / case)
@@ -120,6 +129,11 @@ def test_bad_file_is_refused(case, file):
     assert done.returncode != 0
     assert file in done.stderr
     assert "=" not in done.stdout
+
+
+def test_short_row_is_named_by_its_line():
+    with pytest.raises(BadResult, match=rf"short_row/state_9.s2p:{make_cases.SHORT_ROW}: .* found 7$"):
+        read(CASES / "short_row" / "state_9.s2p")
 
 
 @pytest.mark.parametrize("file", ["state_5_short_sweep.s2p", "state_5_admittance.s2p"])
@@ -186,6 +200,42 @@ def test_isolated_prediction_adds_the_bits(tmp_path):
     words = np.arange(1, 32)
     expected = np.array([sum(errors[1 << bit] for bit in range(5) if word >> bit & 1) for word in words])
     assert values["isolated_rms_phase_error_deg"] == pytest.approx(np.sqrt(np.mean(expected ** 2)), abs=1e-4)
+
+
+def test_bit_map_is_the_weight_order():
+    assert isolated.BITS == {"stage11": 0, "stage22": 1, "stage45": 2, "stage90": 3, "stage180": 4}
+
+
+def flat_stage(lag_deg, loss_db):
+    """A two-port with the same lag, loss and match at every band point."""
+    s = np.full((len(BAND_HZ), 2, 2), 0.05, dtype=complex)
+    s[:, 1, 0] = s[:, 0, 1] = 10 ** (-loss_db / 20) * np.exp(-1j * np.radians(lag_deg))
+    return skrf.Network(frequency=skrf.Frequency.from_f(BAND_HZ, unit="hz"), s=s, z0=50)
+
+
+# Steps off their weights by unequal amounts of both signs, and loss steps unequal from bit to bit.
+UNEQUAL_STEPS = {"stage11": (12.0, 0.2), "stage22": (21.0, 0.4), "stage45": (46.5, 0.7), "stage90": (88.0, 1.1),
+                 "stage180": (183.0, 1.6)}
+
+
+def test_isolated_prediction_of_unequal_steps():
+    stages = {name: (flat_stage(30.0, 1.0), flat_stage(30.0 + step, 1.0 + loss))
+              for name, (step, loss) in UNEQUAL_STEPS.items()}
+    lags, gains = isolated.isolated_states(stages)
+    values = isolated.isolated_prediction(stages)
+
+    order = ["stage11", "stage22", "stage45", "stage90", "stage180"]
+    words = np.arange(32)
+    expected_lags = np.array([sum(UNEQUAL_STEPS[name][0] for bit, name in enumerate(order) if word >> bit & 1)
+                              for word in words])
+    expected_gains = np.array([-sum(UNEQUAL_STEPS[name][1] for bit, name in enumerate(order) if word >> bit & 1)
+                               for word in words])
+    errors = (expected_lags - 11.25 * words)[1:]
+    assert np.allclose(lags, expected_lags, atol=1e-9)
+    assert np.allclose(gains, expected_gains, atol=1e-9)
+    assert gains[1] == pytest.approx(-0.2) and gains[31] == pytest.approx(-4.0)
+    assert values["isolated_rms_phase_error_deg"] == pytest.approx(np.sqrt(np.mean(errors ** 2)), abs=1e-9)
+    assert values["isolated_rms_gain_error_db"] == pytest.approx(np.std(expected_gains), abs=1e-9)
 
 
 # REPORT

@@ -14,6 +14,11 @@ ERRORS_DEG = np.array([0.0] + [3.0 * np.sin(1.7 * n) + 0.5 for n in range(1, 32)
 LOSS_DB = np.array([10.0 + 0.1 * n for n in range(32)])
 REFLECTION = 0.1
 
+# SHORT ROW
+# Line 11 of one state, the 60 GHz point, keeps its frequency but loses its S22, so every band point is
+# still there and only the count of numbers on the row shows the fault.
+SHORT_ROW = 11
+
 # BAND TILT
 # Every state's error is ERRORS_DEG times a weight that falls linearly from 2 at one band end to 1 at
 # the other, so the RMS phase error at the heavy end is exactly twice that at the light end.
@@ -40,6 +45,23 @@ def delay_line(state, frequencies=BAND_HZ):
 def delay_state(state):
     transmission, reflection = delay_line(state)
     return touchstone(transmission, reflection, reflection)
+
+
+# UNEQUAL PORTS
+# The input is worst matched in state 0 and the output in state 31 at 64 GHz, and each port's worst is
+# unlike the other's, so a figure read from the wrong port is found.
+def reflection_in(state):
+    return np.full(len(BAND_HZ), (0.2 - 0.003 * state) * np.exp(0.3j * state))
+
+
+def reflection_out(state):
+    rise = 1 + 0.1 * (BAND_HZ - BAND_HZ[0]) / (BAND_HZ[-1] - BAND_HZ[0])
+    return (0.15 + 0.004 * state) * rise * np.exp(-0.2j * state)
+
+
+def unmatched_state(state):
+    transmission, _ = delay_line(state)
+    return touchstone(transmission, reflection_in(state), reflection_out(state))
 
 
 # MEASURED FORMATS
@@ -91,6 +113,11 @@ def cases():
     rows = garbled["state_12.s2p"].split("\n")
     rows[9] = rows[9].replace("e-0", "e-O", 1)
     garbled["state_12.s2p"] = "\n".join(rows)
+    short_row = dict(delay)
+    rows = short_row["state_9.s2p"].split("\n")
+    rows[SHORT_ROW - 1] = "  ".join(rows[SHORT_ROW - 1].split()[:7])
+    short_row["state_9.s2p"] = "\n".join(rows)
+    unmatched = {f"state_{state}.s2p": unmatched_state(state) for state in range(32)}
     tilt_low = {f"state_{state}.s2p": tilt_state(state, "low") for state in range(32)}
     tilt_high = {f"state_{state}.s2p": tilt_state(state, "high") for state in range(32)}
     formats = {
@@ -100,8 +127,8 @@ def cases():
         "state_5_short_sweep.s2p": analyser_file(5, "GHz", "DB", ANALYSER_HZ[:30]),
         "state_5_admittance.s2p": analyser_file(5, "GHz", "DB").replace("# GHz S DB", "# GHz Y DB"),
     }
-    return {"delay": delay, "truncated": truncated, "garbled": garbled, "tilt_low": tilt_low, "tilt_high": tilt_high,
-            "formats": formats}
+    return {"delay": delay, "truncated": truncated, "garbled": garbled, "short_row": short_row, "unmatched": unmatched,
+            "tilt_low": tilt_low, "tilt_high": tilt_high, "formats": formats}
 
 
 if __name__ == "__main__":
