@@ -87,6 +87,12 @@ def model_figures(chain, lines, stages, transistors):
         "model_bit180_min_deg": own["bit180_min_deg"],
         "model_bit180_max_deg": own["bit180_max_deg"],
         "transistor_rms_phase_error_deg": measured["rms_phase_error_deg"],
+        "transistor_worst_loss_db": measured["worst_loss_db"],
+        "transistor_return_loss_in_db": measured["return_loss_in_db"],
+        "transistor_return_loss_out_db": measured["return_loss_out_db"],
+        "loss_difference_db": own["worst_loss_db"] - measured["worst_loss_db"],
+        "return_loss_in_difference_db": own["return_loss_in_db"] - measured["return_loss_in_db"],
+        "return_loss_out_difference_db": own["return_loss_out_db"] - measured["return_loss_out_db"],
         "isolated_rms_phase_error_deg": isolated["isolated_rms_phase_error_deg"],
         "interaction_deg": measured["rms_phase_error_deg"] - isolated["isolated_rms_phase_error_deg"],
     }

@@ -155,3 +155,52 @@ def test_deck_takes_cells_from_the_netlist_and_the_rest_by_full_path():
     assert not any(line.endswith("driver.sp") for line in lines)
     assert text.count(".subckt sg13g2_buf_1") == 1
     assert text.index(".subckt sg13g2_buf_1") < text.index("Xbuf0")
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_loss_and_match_of_model_and_transistors():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0))}
+    stages = {name: (l_section(20e-12, 8e-15), l_section(30e-12, 12e-15)) for name in WEIGHTS}
+    predicted = model.predict(CHAIN, lines, stages)
+    transistors = [network.copy() for network in predicted]
+    transistors[5].s[:, 1, 0] *= 0.5
+    transistors[5].s[:, 0, 1] *= 0.5
+    transistors[2].s[:, 0, 0] = 0.3
+    transistors[9].s[:, 1, 1] = 0.4
+    values, _ = model.model_figures(CHAIN, lines, stages, transistors)
+
+    centre = 6
+
+    def worst_loss(networks):
+        return max(-20 * np.log10(abs(network.s[centre, 1, 0])) for network in networks)
+
+    def return_loss(networks, port):
+        return min(np.min(-20 * np.log10(abs(network.s[:, port, port]))) for network in networks)
+
+    assert values["transistor_worst_loss_db"] == pytest.approx(worst_loss(transistors), abs=1e-9)
+    assert values["transistor_worst_loss_db"] == pytest.approx(-20 * np.log10(abs(predicted[5].s[centre, 1, 0]) / 2))
+    assert values["transistor_return_loss_in_db"] == pytest.approx(-20 * np.log10(0.3), abs=1e-9)
+    assert values["transistor_return_loss_out_db"] == pytest.approx(-20 * np.log10(0.4), abs=1e-9)
+    assert values["model_worst_loss_db"] == pytest.approx(worst_loss(predicted), abs=1e-9)
+    assert values["loss_difference_db"] == pytest.approx(worst_loss(predicted) - worst_loss(transistors), abs=1e-9)
+    assert values["return_loss_in_difference_db"] == pytest.approx(
+        return_loss(predicted, 0) + 20 * np.log10(0.3), abs=1e-9)
+    assert values["return_loss_out_difference_db"] == pytest.approx(
+        return_loss(predicted, 1) + 20 * np.log10(0.4), abs=1e-9)
+    assert values["return_loss_in_difference_db"] != pytest.approx(values["return_loss_out_difference_db"], abs=0.1)
+
+
+def test_printed_names_of_the_model():
+    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0))}
+    stages = {name: (l_section(60e-12, 20e-15), l_section(150e-12, 60e-15)) for name in WEIGHTS}
+    values, _ = model.model_figures(CHAIN, lines, stages, model.predict(CHAIN, lines, stages))
+    assert list(values)[:17] == [
+        "agreement_deg", "model_rms_phase_error_deg", "model_rms_gain_error_db", "model_worst_loss_db",
+        "model_return_loss_in_db", "model_return_loss_out_db", "model_bit180_min_deg", "model_bit180_max_deg",
+        "transistor_rms_phase_error_deg", "transistor_worst_loss_db", "transistor_return_loss_in_db",
+        "transistor_return_loss_out_db", "loss_difference_db", "return_loss_in_difference_db",
+        "return_loss_out_difference_db", "isolated_rms_phase_error_deg", "interaction_deg"]
+    assert values["loss_difference_db"] == 0.0
+    assert values["return_loss_in_difference_db"] == 0.0
+    assert values["return_loss_out_difference_db"] == 0.0
