@@ -2,7 +2,7 @@ import argparse
 import math
 import sys
 
-from .report import read_values
+from .report import netlists_used, read_values, run_paths
 
 CROSSINGS = ["ss_hot_cap_high", "ff_hot_low_supply", "ss_cold_high_supply", "tt_cap_high", "tt_cap_low",
              "tt_res_high", "tt_res_low"]
@@ -26,10 +26,13 @@ def crossing_table(path):
 
 def main():
     parser = argparse.ArgumentParser(description="The states figures at each crossing, one line per crossing")
-    parser.add_argument("values", nargs="?", default="build/crossings/spec/values.csv")
+    parser.add_argument("values", nargs="?", default="build/crossings/spec/values.csv",
+                        help="the spec/values.csv of the run, or its run folder")
     arguments = parser.parse_args()
     try:
-        table, units = crossing_table(arguments.values)
+        run_folder, values = run_paths(arguments.values)
+        table, units = crossing_table(values)
+        netlists = netlists_used(run_folder)
     except (FileNotFoundError, KeyError, ValueError) as error:
         sys.exit(f"error: {error}")
     names = list(table)
@@ -37,7 +40,7 @@ def main():
     print("|---|" + "---|" * len(names))
     for crossing in CROSSINGS:
         print(f"| {crossing} | " + " | ".join(f"{table[name][crossing]:.2f}" for name in names) + " |")
-    print(f"\nNetlist: {', '.join(sorted({netlist for _, netlist in units.values()}))}")
+    print(f"\nNetlists: {netlists}")
 
 
 if __name__ == "__main__":

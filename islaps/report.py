@@ -43,6 +43,41 @@ def read_values(path):
     return table, units
 
 
+def run_paths(path):
+    """The run folder and its values.csv, from either of them."""
+    path = Path(path)
+    if path.suffix == ".csv":
+        return path.parent.parent, path
+    return path, path / "spec" / "values.csv"
+
+
+def netlists_used(run_folder):
+    """What a run simulated, from its netlists folder: extracted cells, schematics and the kit's cells."""
+    folder = Path(run_folder) / "netlists"
+    if not folder.is_dir():
+        raise FileNotFoundError(f"{folder}: no such folder; signoff writes there the netlist of each cell it simulated")
+    kit = sorted(path.stem for path in (folder / "kit").glob("*.spice"))
+    extracted, schematic = [], []
+    for path in sorted(folder.glob("*.spice")):
+        name = path.name.removesuffix(".spice")
+        if name.endswith(".schematic"):
+            name = name.removesuffix(".schematic")
+            if name not in kit:
+                schematic.append(name)
+            continue
+        with path.open(errors="replace") as handle:
+            first = handle.readline().strip()
+        if "extracted" not in first.lower():
+            raise ValueError(f"{path}: first line {first!r} does not say extracted, "
+                             "and the name does not say schematic")
+        extracted.append(name)
+    if not extracted and not schematic:
+        raise ValueError(f"{folder}: no cell netlists")
+
+    groups = [("extracted", extracted), ("schematic", schematic), ("kit cells", kit)]
+    return ", ".join(f"{label} {' '.join(names)}" for label, names in groups if names)
+
+
 def cell(values):
     if not values:
         return ""
@@ -53,18 +88,24 @@ def cell(values):
 
 def main():
     parser = argparse.ArgumentParser(description="Every row of a sign-off run, one column per corner")
-    parser.add_argument("values", nargs="?", default="build/signoff/islaps/spec/values.csv")
+    parser.add_argument("run", nargs="?", default="build/signoff/islaps",
+                        help="run folder, or the spec/values.csv of one")
     arguments = parser.parse_args()
+
+    # The netlists are read from the run folder, as signoff's own column says schematic for every row of a models run.
     try:
-        table, units = read_values(arguments.values)
+        run_folder, values = run_paths(arguments.run)
+        table, units = read_values(values)
+        netlists = netlists_used(run_folder)
     except (FileNotFoundError, KeyError, ValueError) as error:
         sys.exit(f"error: {error}")
+
     columns = CORNERS + sorted({column for row in table.values() for column in row} - set(CORNERS))
-    print("| Row | Unit | Netlist | " + " | ".join(columns) + " |")
+    print("| Row | Unit | Netlists | " + " | ".join(columns) + " |")
     print("|---|---|---|" + "---|" * len(columns))
     for name, row in table.items():
-        unit, netlist = units[name]
-        print(f"| {name} | {unit} | {netlist} | " + " | ".join(cell(row.get(column, [])) for column in columns) + " |")
+        unit, _ = units[name]
+        print(f"| {name} | {unit} | {netlists} | " + " | ".join(cell(row.get(column, [])) for column in columns) + " |")
 
 
 if __name__ == "__main__":

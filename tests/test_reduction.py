@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -257,6 +258,52 @@ def test_report_keeps_corners_and_samples_apart(tmp_path):
     assert report.cell(table["phase"]["typ samples"]) == "0.4 to 0.6"
 
 
+RUN = CASES / "report" / "run"
+SIMULATED = "extracted bank180 bank90, schematic driver, kit cells sg13g2_buf_1 sg13g2_inv_1"
+
+
+def report_command(*arguments):
+    return subprocess.run([sys.executable, "-m", "islaps.report", *map(str, arguments)], capture_output=True,
+                          text=True, cwd=Path(__file__).parent.parent)
+
+
+def test_report_names_what_was_simulated():
+    assert report.netlists_used(RUN) == SIMULATED
+
+
+@pytest.mark.parametrize("given", ["run folder", "values"])
+def test_report_reads_a_run_folder_or_its_values(given):
+    done = report_command(RUN if given == "run folder" else RUN / "spec" / "values.csv")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0].startswith("| Row | Unit | Netlists | typ | slow_hot |")
+    assert f"| rms_phase_error | deg | {SIMULATED} | 1.046 | 3.2 |  |  |  |" in lines
+    assert "| schematic |" not in done.stdout
+
+
+def test_report_refuses_a_run_without_netlists(tmp_path):
+    shutil.copytree(RUN / "spec", tmp_path / "spec")
+    with pytest.raises(FileNotFoundError, match="netlists: no such folder"):
+        report.netlists_used(tmp_path)
+    done = report_command(tmp_path)
+    assert done.returncode != 0
+    assert "netlists: no such folder" in done.stderr
+    assert "|" not in done.stdout
+
+    (tmp_path / "netlists" / "kit").mkdir(parents=True)
+    (tmp_path / "netlists" / "kit" / "sg13g2_inv_1.spice").write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    with pytest.raises(ValueError, match="no cell netlists"):
+        report.netlists_used(tmp_path)
+
+
+def test_report_refuses_a_netlist_that_says_neither(tmp_path):
+    shutil.copytree(RUN, tmp_path / "run")
+    (tmp_path / "run" / "netlists" / "bank45.spice").write_text("* bank45\n.subckt bank45 n1 n2 n3\n.ends\n")
+    with pytest.raises(ValueError, match="bank45.spice: first line"):
+        report.netlists_used(tmp_path / "run")
+    assert report_command(tmp_path / "run").returncode != 0
+
+
 # CROSSINGS
 
 def crossing_lines(rows=("rms_phase_error", "worst_loss")):
@@ -297,3 +344,17 @@ def test_crossings_refuse_a_bad_table(tmp_path, change):
                           cwd=Path(__file__).parent.parent)
     assert done.returncode != 0
     assert "|" not in done.stdout
+
+
+def test_crossings_name_what_was_simulated(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "\n".join(crossing_lines()) + "\n")
+    command = [sys.executable, "-m", "islaps.crossings", str(tmp_path / "spec" / "values.csv")]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert done.returncode != 0
+    assert "netlists: no such folder" in done.stderr
+
+    shutil.copytree(RUN / "netlists", tmp_path / "netlists")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == f"Netlists: {SIMULATED}"

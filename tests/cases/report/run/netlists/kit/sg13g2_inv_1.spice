@@ -1,0 +1,2 @@
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
