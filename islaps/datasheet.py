@@ -26,7 +26,9 @@ BANKS = ["bank180", "bank90", "bank45", "bank22", "bank11"]
 STATES = 32
 REFERENCE_KELVIN = 290.0
 MODEL_FIGURES = ["agreement_deg", "interaction_deg", "model_rms_phase_error_deg", "model_rms_gain_error_db",
-                 "model_worst_loss_db"]
+                 "model_worst_loss_db", "loss_difference_db", "return_loss_in_difference_db",
+                 "return_loss_out_difference_db"]
+UNCOMMITTED = "with uncommitted changes"
 
 # The driver sets the figures of these benches, and the driver is never drawn.
 DRIVER_BENCHES = {"power", "switching"}
@@ -236,6 +238,9 @@ def run_commit(build_folder):
     commit = path.read_text().strip()
     if not commit:
         raise MissingInput(f"{path}: empty")
+    if commit.endswith(UNCOMMITTED):
+        raise MissingInput(f"{path}: the runs were made at {commit}, so no commit holds what they simulated; "
+                           "commit the changes and run make test again")
     return commit
 
 
@@ -394,6 +399,23 @@ PINS = [
     ("vss", "ground", "RF and driver ground"),
 ]
 
+RMS_PHASE_ERROR_TEXT = """\
+The RMS phase error is taken at 60 GHz over states 1 to 31 against their nominal lags of n x 11.25 degrees. State 0
+is the reference, and no common offset is removed. With p_n the phase of S21 in state n, the relative phase of state
+n is d_n = p_0 - p_n wrapped into [0, 360) degrees, and its error is e_n = d_n - 11.25 n wrapped into (-180, 180].
+The RMS phase error is the square root of the mean of e_n squared over the 31 states. The band figure applies the
+same definition at every point of 57 to 64 GHz, and the worst point is reported.
+"""
+
+MODEL_TEXT = """\
+The model cascades the two-ports of each stage and line, each simulated alone, in the order of the top level. The
+agreement compares its 32 lags at 60 GHz with those of the whole circuit as transistors. Both are built from the same
+linear stage netlists, so the agreement checks the cascade itself and is near zero by construction. What the model
+adds is the interaction, the RMS phase error of the whole circuit less that of the isolated stage steps added up,
+which shows how much the stages load one another. The loss and return loss differences are the model's figures less
+those of the transistors.
+"""
+
 CORNER_TEXT = """\
 In the kit's naming, wcs is the slow corner of resistors and capacitors (high value) and bcs the fast one (low value).
 The capacitors are crossed against the transistors at slow_hot (high switch resistance with low capacitance) and
@@ -489,7 +511,7 @@ def build(build_folder, model_folder, root, doc):
              f"{core.title(commit)} with verdict {core.verdict}. The core run judges the rows of the drawn core "
              "after DRC and LVS. Each row gives the worst value over the corners, samples and conditions that it "
              "names, and where that value was taken. The source is read from the netlist of each run, and the "
-             "verdict is the one printed by signoff. Stretch rows gate nothing.", ""]
+             "verdict is the one printed by signoff. Stretch rows gate nothing.", "", RMS_PHASE_ERROR_TEXT]
     for run in (islaps, core):
         if run.changed:
             text += [f"Note that {', '.join(run.changed)} changed after {run.title(commit)}, so the figures of "
@@ -516,10 +538,11 @@ def build(build_folder, model_folder, root, doc):
     highest = max(noise_corners, key=lambda line: line["loss"])
     text += [f"The worst noise figure, taken as equal to loss, is {highest['loss']:.2f} dB at {highest['corner']} in "
              f"state {highest['state']} at {highest['ghz']:g} GHz.", ""]
-    text += [f"The model's own figures at each corner, from {title}:", ""]
+    text += ["## Cascade model", "", MODEL_TEXT, f"The model's own figures at each corner, from {title}:", ""]
     body = [(name,) + tuple(f"{model[name][figure]:.2f}" for figure in MODEL_FIGURES) for name in model]
     text += [table(["Corner", "Agreement (deg)", "Interaction (deg)", "RMS phase error (deg)", "RMS gain error (dB)",
-                    "Worst loss (dB)"], body), ""]
+                    "Worst loss (dB)", "Loss difference (dB)", "Input return loss difference (dB)",
+                    "Output return loss difference (dB)"], body), ""]
 
     text += ["## Switching, power and area", "",
              f"A word applied at the pins settles within 1 degree at 60 GHz after {max(settle.values()):.2f} ns at the "

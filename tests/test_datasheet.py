@@ -112,6 +112,29 @@ def test_command_names_a_missing_run(tmp_path):
     assert not (tmp_path / "datasheet.md").exists()
 
 
+# COMMIT OF THE RUNS
+
+def test_runs_without_a_recorded_commit_are_refused(tree):
+    root = tree.parent.parent
+    (tree / "commit").unlink()
+    with pytest.raises(MissingInput, match="commit: no such file; make test records"):
+        datasheet.build(tree, None, root, root / "doc")
+    assert not (root / "doc" / "datasheet.md").exists()
+
+
+def test_runs_with_uncommitted_changes_are_refused(tree):
+    root = tree.parent.parent
+    (tree / "commit").write_text("abc1234 with uncommitted changes\n")
+    with pytest.raises(MissingInput, match="abc1234 with uncommitted changes"):
+        datasheet.build(tree, None, root, root / "doc")
+    done = subprocess.run([sys.executable, "-m", "islaps.datasheet", str(tree), "--doc", str(root / "doc")],
+                          capture_output=True, text=True, cwd=PROJECT)
+    assert done.returncode != 0
+    assert "with uncommitted changes" in done.stderr
+    assert "make test" in done.stderr
+    assert not (root / "doc" / "datasheet.md").exists()
+
+
 # SOURCE AND NOISE
 
 def test_source_follows_the_netlist():
@@ -148,3 +171,34 @@ def test_datasheet_from_a_small_project(tree):
         assert 0 < picture.stat().st_size < 100_000
         assert f"](datasheet_{name}.png)" in text
     assert text.count("Drawn by islaps/datasheet.py") == 4
+
+
+def test_rows_the_configuration_gains_are_shown(tree):
+    root = tree.parent.parent
+    with (root / "signoff" / "islaps.toml").open("a") as config:
+        config.write((CASE / "gained_rows.toml").read_text())
+    with (tree / "islaps" / "spec" / "values.csv").open("a") as values:
+        values.write((CASE / "gained_values.csv").read_text())
+    datasheet.build(tree, None, root, root / "doc")
+    text = (root / "doc" / "datasheet.md").read_text()
+
+    own = "extracted | islaps, own row | not in this run"
+    shown = [
+        ("RMS phase error over 32 states at the worst point of 57 to 64 GHz", "at most 10 deg", "9.60 deg", "slow_hot"),
+        ("RMS phase error at the worst point of the band at typical, stretch", "at most 6 deg, stretch", "5.80 deg",
+         "typ"),
+        ("RMS phase error at 60 GHz, every coil 5 percent low", "at most 8 deg", "4.10 deg",
+         "slow_hot coil_scale=0.95"),
+        ("RMS phase error at 60 GHz, every coil 5 percent high", "at most 8 deg", "3.90 deg",
+         "slow_hot coil_scale=1.05"),
+        ("Input return loss, every coil 5 percent low", "at least 8 dB", "8.40 dB", "slow_hot coil_scale=0.95"),
+        ("Input return loss, every coil 5 percent high", "at least 8 dB", "10.10 dB", "typ coil_scale=1.05"),
+        ("Output return loss, every coil 5 percent low", "at least 8 dB", "11.20 dB", "typ coil_scale=0.95"),
+        ("Output return loss, every coil 5 percent high", "at least 8 dB", "7.60 dB", "slow_hot coil_scale=1.05"),
+        ("RMS phase error at 60 GHz, 2 fF more on every bank port", "at most 8 deg", "7.40 deg",
+         "slow_hot bank_load=2"),
+    ]
+    for about, limit, value, where in shown:
+        assert f"| {about} | {limit} | {value} | {where} | {own} |" in text
+    assert ("| Model against transistors at typical, held tight | at most 0.1 deg | 0.02 deg | typ | model | "
+            "islaps, own row | not in this run |") in text
