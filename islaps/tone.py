@@ -10,6 +10,8 @@ from .touchstone import BadResult
 
 TONE_HZ = 60e9
 WEIGHTS_DEG = {1: 11.25, 2: 22.5, 4: 45.0, 8: 90.0, 16: 180.0}
+SETTLED_DEG = 1.0
+AC_HEADER = ["word", "phase_deg"]
 
 
 def fit_phase(time, signal, frequency=TONE_HZ):
@@ -47,6 +49,32 @@ def read_wave(path):
     return data[:, 0], data[:, 1]
 
 
+def read_ac_phases(path, words):
+    """Small-signal phase of each word of the sequence, in the deck's order."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadResult(f"{path}: no such file")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+             if line.strip()]
+    if not lines or lines[0][1] != AC_HEADER:
+        raise BadResult(f"{path}: first line is not '{' '.join(AC_HEADER)}'")
+    found, phases = [], []
+    for number, fields in lines[1:]:
+        if len(fields) != 2:
+            raise BadResult(f"{path}:{number}: expected word and phase, found {len(fields)} fields")
+        try:
+            word, phase = int(fields[0]), float(fields[1])
+        except ValueError:
+            raise BadResult(f"{path}:{number}: not a word and a phase: {' '.join(fields)[:60]}") from None
+        if not np.isfinite(phase):
+            raise BadResult(f"{path}:{number}: phase is {fields[1]}")
+        found.append(word)
+        phases.append(phase)
+    if found != list(words):
+        raise BadResult(f"{path}: words {' '.join(map(str, found))}, expected {' '.join(map(str, words))}")
+    return np.array(phases)
+
+
 def word_phases(time, signal, words, hold, cycles=10):
     """Phase of each word, fitted over its last cycles; word i is held from i*hold to (i+1)*hold."""
     if time[-1] < len(words) * hold * (1 - 1e-6):
@@ -59,30 +87,43 @@ def word_phases(time, signal, words, hold, cycles=10):
     return np.array(phases)
 
 
-def settle_time(time, signal, start, end, final, tolerance=1.0):
-    """Time after start at which the phase, fitted cycle by cycle, last leaves final +- tolerance."""
+def settle_time(time, signal, start, end, reference, lag, tolerance=SETTLED_DEG):
+    """Time after start at which the lag behind reference, fitted cycle by cycle, last leaves lag +- tolerance."""
     period = 1 / TONE_HZ
-    last = start
-    edges = np.arange(start, end - period * 0.999, period)
-    for edge in edges:
+    last, outside = start, False
+    for edge in np.arange(start, end - period * 0.999, period):
         window = (time >= edge) & (time <= edge + period)
         phase, _ = fit_phase(time[window], signal[window])
-        if abs(figures.wrap_signed(phase - final)) > tolerance:
+        outside = abs(figures.wrap_signed(figures.lag_deg(reference, phase) - lag)) > tolerance
+        if outside:
             last = edge + period
-    return last - start
+
+    # Still outside in the last cycle, so the word has not settled within its hold.
+    return (end if outside else last) - start
 
 
-def switching_figures(time, signal, words, hold):
+def switching_figures(time, signal, words, hold, ac_phases):
+    """Bit weights from the transient, settling judged against the small-signal lag of each word."""
+    if len(ac_phases) != len(words):
+        raise BadResult(f"{len(ac_phases)} small-signal phases for {len(words)} words")
     phases = word_phases(time, signal, words, hold)
     reference = phases[words.index(0)]
     lags = figures.lag_deg(reference, phases)
+    ac_lags = figures.lag_deg(ac_phases[words.index(0)], np.asarray(ac_phases, dtype=float))
+    differences = np.abs(figures.wrap_signed(lags - ac_lags))
+    unsettled = differences > SETTLED_DEG
     errors = []
     for word, weight in WEIGHTS_DEG.items():
         if word not in words:
             raise BadResult(f"word {word} is not in the sequence")
         errors.append(abs(lags[words.index(word)] - weight) / weight * 100)
-    settle = max(settle_time(time, signal, index * hold, (index + 1) * hold, phases[index]) for index in range(1, len(words)))
-    values = {"bit_weight_error_pct": float(max(errors)), "settle_ns": settle * 1e9}
+
+    settles = []
+    for index in range(1, len(words)):
+        settle = settle_time(time, signal, index * hold, (index + 1) * hold, reference, ac_lags[index])
+        settles.append(max(settle, hold) if unsettled[index] else settle)
+    values = {"bit_weight_error_pct": float(max(errors)), "settle_ns": max(settles) * 1e9,
+              "unsettled_words": int(np.count_nonzero(unsettled)), "ac_agreement_deg": float(np.max(differences))}
     for word, weight in WEIGHTS_DEG.items():
         values[f"lag{word}_deg"] = float(lags[words.index(word)])
     if 31 in words:
@@ -94,13 +135,16 @@ def switching_figures(time, signal, words, hold):
 def main():
     parser = argparse.ArgumentParser(description="Bit weights and settling from a transient at 60 GHz")
     parser.add_argument("wave", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "switching.txt"))
+    parser.add_argument("--ac", help="small-signal phase of each word, switching_ac.txt beside the wave by default")
     parser.add_argument("--words", default="0 1 2 4 8 16 31 0")
     parser.add_argument("--hold-ns", type=float, default=4.0)
     arguments = parser.parse_args()
     words = [int(word) for word in arguments.words.split()]
+    ac = arguments.ac or os.path.join(os.path.dirname(arguments.wave), "switching_ac.txt")
     try:
+        ac_phases = read_ac_phases(ac, words)
         time, signal = read_wave(arguments.wave)
-        values = switching_figures(time, signal, words, arguments.hold_ns * 1e-9)
+        values = switching_figures(time, signal, words, arguments.hold_ns * 1e-9, ac_phases)
     except BadResult as error:
         sys.exit(f"error: {error}")
     figures.print_figures(values)
