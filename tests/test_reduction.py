@@ -172,10 +172,13 @@ def test_switching_sequence_of_known_lags():
     index = np.minimum((time // hold).astype(int), len(words) - 1)
     lag = np.array([lags[words[i]] for i in index])
     signal = 0.1 * np.cos(2 * np.pi * 60e9 * time - np.radians(lag))
-    values = tone.switching_figures(time, signal, words, hold)
+    ac_phases = figures.wrap_signed([-90.0 - lags[word] for word in words])
+    values = tone.switching_figures(time, signal, words, hold, ac_phases)
     assert values["lag4_deg"] == pytest.approx(40.0, abs=1e-6)
     assert values["bit_weight_error_pct"] == pytest.approx(5 / 45 * 100, abs=1e-4)
     assert values["settle_ns"] < 0.05
+    assert values["unsettled_words"] == 0
+    assert values["ac_agreement_deg"] == pytest.approx(0.0, abs=1e-6)
 
 
 # WRAP
