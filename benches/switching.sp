@@ -12,7 +12,9 @@ ISLAPS switching, 60 GHz tone through words 0 1 2 4 8 16 31 0
 * The post step assumes 4 ns a word and this word order.
 .param hold=4n edge=50p
 .csparam pin_high={vdd}
-.options method=gear
+* Gear at this step reads up to 2.4 degrees of integration error in a word's lag against the
+* small-signal result, trapezoidal 0.6 degree, so trapezoidal integration is used.
+.options method=trap
 
 Xdut rf_in rf_out b0 b1 b2 b3 b4 vdd 0 islaps
 Vdd vdd 0 dc {vdd}
