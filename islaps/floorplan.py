@@ -773,7 +773,7 @@ class Placer:
         side = loop.side
         near = max(item.keepout for item, _, _ in pair) + AXIS_CLEAR_UM
         x1, y1, x2, y2 = self.extent(loop)
-        reach = max(abs(x1), abs(x2))
+        reach = math.ceil(max(abs(x1), abs(x2)))
         far = max(abs(y1), abs(y2)) + near
         grid_x, grid_y = np.meshgrid(np.arange(-reach, reach, 2.0), side * np.arange(near, far, 2.0))
         legal = [self.legal(item, grid_x if k == 0 else -grid_x, grid_y) for k, (item, _, _) in enumerate(pair)]
@@ -786,14 +786,16 @@ class Placer:
         if best is None:
             raise FloorplanError(f"{self.name}: no room for {loop.name}")
 
-        # FINE STEP
+        # FINE STEPS
         _, x, y, direction = best
-        fine = np.arange(-3.0, 3.0001, 0.1)
-        fine_x, fine_y = np.meshgrid(x + fine, y + fine)
-        fine_y = np.where(side * fine_y < near, side * near, fine_y)
-        legal = [self.legal(item, fine_x if k == 0 else -fine_x, fine_y) for k, (item, _, _) in enumerate(pair)]
-        cost, swaps = self.pair_cost(pair, fine_x, fine_y, direction, legal)
-        k = np.unravel_index(np.argmin(cost), cost.shape)
+        for window, step in ((3.0, 0.1), (0.1, 0.002)):
+            fine = np.arange(-window, window + step / 2, step)
+            fine_x, fine_y = np.meshgrid(x + fine, y + fine)
+            fine_y = np.where(side * fine_y < near, side * near, fine_y)
+            legal = [self.legal(item, fine_x if k == 0 else -fine_x, fine_y) for k, (item, _, _) in enumerate(pair)]
+            cost, swaps = self.pair_cost(pair, fine_x, fine_y, direction, legal)
+            k = np.unravel_index(np.argmin(cost), cost.shape)
+            x, y = fine_x[k], fine_y[k]
         for index, (item, kinds, _) in enumerate(pair):
             sign = 1 if index == 0 else -1
             item.x, item.y = float(sign * fine_x[k]), float(fine_y[k])

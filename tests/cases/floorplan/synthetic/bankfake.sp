@@ -1,0 +1,7 @@
+* Two MIMs in series between the ports, each 3 um below its port on the top edge of a 100 x 10 um
+* outline, and a resistor 1 um below port a, which carries no RF current and so does not count.
+.subckt bankfake a b
+XC1 a middle cap_cmim w=5u l=5u
+XC2 b middle cap_cmim w=5u l=5u
+XR1 a middle middle rppd w=0.5u l=4u
+.ends bankfake
