@@ -6,8 +6,9 @@ BANKS := bank180 bank90 bank45 bank22 bank11
 LAYOUTS := $(BANKS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUNS := build/signoff
+FLOORPLAN_CIRCUITS ?= circuits
 
-.PHONY: all typ corners stages model crossings layout extract test slips datasheet clean
+.PHONY: all typ corners stages model crossings layout extract floorplan test slips datasheet clean
 
 all: test
 
@@ -27,6 +28,10 @@ $(LAYOUTS) &: layout/banks.tcl
 
 extract: .venv/ready layout
 	signoff run signoff/core.toml
+
+# FLOORPLAN OF THE SHIFTER
+floorplan: .venv/ready layout
+	$(PYTHON) -m islaps.floorplan --circuits $(FLOORPLAN_CIRCUITS) --table --png doc/floorplan.png
 
 # STATES AT TYPICAL
 typ: .venv/ready layout
