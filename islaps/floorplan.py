@@ -6,6 +6,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import klayout.db as db
 import numpy as np
 from scipy.optimize import brentq
 
@@ -347,8 +348,6 @@ def box_distance(box, x, y):
 
 def read_bank(layout_folder, bank_folder, name, port_groups):
     """Outline, port positions and the routed length inside the bank for each port group."""
-    import klayout.db as db
-
     gds = Path(layout_folder) / f"{name}.gds"
     if not gds.is_file():
         raise FloorplanError(f"{gds}: no layout, run make layout")
@@ -869,7 +868,7 @@ def plan_stage(name, recipe, bank, netlist):
         for end, terminal in zip(loop.ends, loop.terminals):
             kind, port = end_kind(end, recipe, name)
             if kind == "port":
-                joined.setdefault(port, []).append((f"{coil}", terminal))
+                joined.setdefault(port, []).append((coil, terminal))
     for node, ports in placer.nodes.items():
         for port in ports:
             joined.setdefault(port, []).append((f"node {node}", None))
@@ -917,29 +916,21 @@ def to_dbu(value):
 
 
 def disk(x, y, radius, points=128):
-    import klayout.db as db
-
     return db.Polygon([db.Point(to_dbu(x + radius * math.cos(2 * math.pi * k / points)),
                                 to_dbu(y + radius * math.sin(2 * math.pi * k / points))) for k in range(points)])
 
 
 def box_region(x1, y1, x2, y2):
-    import klayout.db as db
-
     return db.Region(db.Box(to_dbu(x1), to_dbu(y1), to_dbu(x2), to_dbu(y2)))
 
 
 def path_region(points, width):
-    import klayout.db as db
-
     path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
     return db.Region(path.polygon().to_itype(DBU_UM))
 
 
 def stage_regions(plan, dx=0.0):
     """Solid parts (banks, rings, traces) and loop keep-outs of a stage, moved by dx."""
-    import klayout.db as db
-
     solid, keepout, rf = db.Region(), db.Region(), db.Region()
     x1, y1, x2, y2 = plan.bank.box
     solid += box_region(x1 + dx, y1, x2 + dx, y2)
@@ -972,7 +963,7 @@ def plane_region(envelope, plans_and_offsets):
 
 def stage_plane(plan):
     x1, y1, x2, y2 = plan.bounds()
-    margin = PLANE_MARGIN_UM + 100.0
+    margin = PLANE_MARGIN_UM
     return plane_region((x1 - margin, y1 - margin, x2 + margin, y2 + margin), [(plan, 0.0)])
 
 
