@@ -162,6 +162,34 @@ The project's own row rms_phase_error_long_straps runs the 32 states at every
 corner with every strap 1.5 times its drawn length. Note that a port must
 never be named ``gnd``, which ngspice merges with ground.
 
+Floorplan
+~~~~~~~~~
+
+``make floorplan`` (islaps/floorplan.py) places the banks from their GDS and
+the coils as one-turn TopMetal2 loops, 3 um wide with a 6 um gap between the
+terminals and 10 um of keep-out, the radius from L = mu0 r (ln(8 r / a) - 2)
+with a = 1.34 um. Series coils of a stage sit on one side of the RF axis and
+shunt coils on the other or beside them, each pair of mirror coils as images
+about the bank's centre line. A per-stage recipe in the module says which coil
+joins which bank port, junction or ground. Each lead and strap is the routed
+path from its devices in the bank to the port, then from the port to the coil
+terminal, the junction trace or the edge of the Metal1 ground plane. Terminals
+that join the RF axis rise to it through the 10 um clearance of the axis
+trace, and that stretch, with the trace between coil terminals of one
+junction, belongs to no wire in the netlists and is printed on its own.
+
+.. image:: floorplan.png
+
+With the coil values above, the floorplan of the drawn banks is 1331 x 364 um
+(0.48 mm2, with 10 um of plane beyond every keep-out) against 3279 um2 of
+banks. The loops fix it: the drain coils of stage11 alone are 148 um across.
+Four of the 100 um lines between stages don't fit: line1 and line2 need
+200 um, line3 and line4 150 um. The taps of bank90 sit on its sides, so its
+four coils meet the taps through 88 um of junction trace each side. The x2
+port of bank45 lies on its top edge between n1 and n2, so its drain coil hangs
+below a neighbour and the lead runs 119 um round the bank. The three gnd ports
+of bank45 span 20 um, and their midpoint stands in for one merged port.
+
 Extraction margin
 ~~~~~~~~~~~~~~~~~
 

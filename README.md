@@ -90,6 +90,15 @@ crossings/islaps.toml. CI does not run it.
 `make layout extract` then runs DRC, LVS, the extraction and the states bench
 on the extracted banks through `signoff run signoff/core.toml`.
 
+`make floorplan` places the drawn banks, the coils as one-turn TopMetal2 loops
+and the lines along the RF axis, prints every lead and strap length with the
+coils, the stage sizes and the total area, and draws doc/floorplan.png. It
+reads the stage netlists in circuits/, or in the folder given as
+`FLOORPLAN_CIRCUITS`, whose coils take three pins (`coil a b vss`) and whose
+leads and straps are `wire` instances. `python -m islaps.floorplan --check`
+fails on any wire whose written length differs from the floorplan's by more
+than 1 um, and on any wire that only one of them has.
+
 `make model` runs the model bench at typical. It simulates each stage alone in
 both states and each line, cascades them in the order of the top level, and
 prints every state's predicted lag and gain beside those of the whole circuit
@@ -107,9 +116,11 @@ The project needs:
   ends in SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
   failed is listed in signoff/pending.
 - ngspice 45 with OSDI, Magic and the IHP SG13G2 kit under `$PDK_ROOT`.
-- KLayout's Python module (`$PYTHON_EXE`) for the picture of the core.
+- KLayout's Python module (`$PYTHON_EXE`) for the picture of the core. The
+  floorplan reads the GDS with the klayout package from PyPI instead.
 - Python 3 with venv. The Makefile makes .venv/ from PyPI with numpy, scipy,
-  scikit-rf, matplotlib, Pillow and pytest, at the versions in requirements.txt.
+  scikit-rf, matplotlib, Pillow, klayout and pytest, at the versions in
+  requirements.txt.
 
 ## Layout of the project
 
@@ -117,9 +128,9 @@ The project needs:
 |---|---|
 | circuits/ | One SPICE subcircuit per block: banks (leaf cells), stages, coil, line, driver, top |
 | benches/ | ngspice decks: states, switching, power, one per stage and one for the lines |
-| islaps/ | The reduction from ngspice results to the specification's figures, the cascade model and the datasheet |
+| islaps/ | The reduction from ngspice results to the specification's figures, the cascade model, the datasheet and the floorplan |
 | layout/ | The Magic script that draws the banks, and the script that draws their picture |
 | crossings/ | Configuration of the crossings outside the locked corners |
-| tests/ | Tests of the reduction, the model and the datasheet, their inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | Tests of the reduction, the model, the datasheet and the floorplan, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | doc/ | Design notes, plan review and design failures |
