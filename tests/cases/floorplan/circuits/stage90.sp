@@ -1,3 +1,5 @@
+* Lead and strap lengths as islaps/floorplan.py draws them around the banks of layout/banks.tcl,
+* rounded to 1 um. Coil values are those tuned for the two-pin coils.
 .subckt stage90 in out g g_n vss
 Xbank bank_in bank_out bank_tap_in bank_tap_out gnd1 gnd2 g g_n vss bank90
 
