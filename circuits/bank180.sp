@@ -13,13 +13,14 @@ XRb1 gate_b1 g_n vss rppd w=0.5u l=10u
 XRb2 gate_b2 g_n vss rppd w=0.5u l=10u
 
 * LOW-PASS SHUNT CAPACITORS
+* MIM sides are whole multiples of 10 nm, because the generator draws an odd 5 nm step 5 nm larger.
 * The bottom plates return through gnd1 and gnd2, whose strap inductance is part of the tuning.
 * A single port named gnd is not possible, because ngspice merges any node called gnd with ground.
-XCa1 a1 gnd1 cap_cmim w=4.825u l=4.825u $ 36 fF
-XCa2 a2 gnd2 cap_cmim w=4.825u l=4.825u
+XCa1 a1 gnd1 cap_cmim w=4.83u l=4.83u $ 36 fF
+XCa2 a2 gnd2 cap_cmim w=4.83u l=4.83u $ mirror of XCa1
 
 * HIGH-PASS SERIES CAPACITOR
-XCb b1 b2 cap_cmim w=5.625u l=5.625u $ 48 fF
+XCb b1 b2 cap_cmim w=5.63u l=5.63u $ 48 fF
 
 * LOW-PASS BIAS
 * Nothing else ties the low-pass branch to ground while its switches are off.
