@@ -18,12 +18,16 @@ all: test
 	touch $@
 
 # DRAWN CORE
-# Magic waits at its prompt after a script error, so its input is closed.
+# The script reads every device size from the bank schematics, so they are prerequisites too.
+# Magic waits at its prompt after a script error, so its input is closed. It then exits with 0,
+# so the old GDS is removed first and the log is searched for the error.
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/banks.tcl
+$(LAYOUTS) &: layout/banks.tcl $(BANKS:%=circuits/%.sp)
 	mkdir -p build/layout
+	rm -f $(LAYOUTS)
 	LAYOUT_OUT=build/layout $(MAGIC) layout/banks.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	if grep '^Error' build/layout/magic.log; then rm -f $(LAYOUTS); exit 1; fi
 	for bank in $(BANKS); do test -s build/layout/$$bank.gds || { tail -20 build/layout/magic.log; exit 1; }; done
 
 extract: .venv/ready layout

@@ -1,27 +1,35 @@
-.subckt bank45 n1 n2 n3 x1 x2 x3 gnd1 gnd2 gnd3 g g_n vss
+.subckt bank45 n1 n2 n3 x1 x2 x3 gnd_rf g g_n vss
+
+* Every switch source and MIM bottom plate returns through gnd_rf. A port named gnd is not
+* possible, because ngspice merges any node called gnd with ground.
+* g_n is not used here. The pin is kept so that every bank has the same control ports.
+* MIM sides are whole multiples of 10 nm, because the generator draws an odd 5 nm step 5 nm larger.
+* The three nodes are alike. Node 2 sits on the bank's axis, and node 3 mirrors node 1.
 
 * FIXED SHUNT
-XCf1 n1 gnd1 cap_cmim w=3.785u l=3.785u $ 22.1 fF, with the coils matches both states
-XCf2 n2 gnd2 cap_cmim w=5.455u l=5.455u $ 45.5 fF, the middle node carries the larger fixed load
-XCf3 n3 gnd3 cap_cmim w=3.785u l=3.785u $ mirror of XCf1
+XCf1 n1 gnd_rf cap_cmim w=1.67u l=1.67u $ 4.5 fF, with the coils matches both states
+XCf2 n2 gnd_rf cap_cmim w=1.67u l=1.67u $ same as XCf1
+XCf3 n3 gnd_rf cap_cmim w=1.67u l=1.67u $ mirror of XCf1
 
 * SWITCHED SHUNT
 * All three switches are on in the phase state only, so the reference state holds no gate area.
-* g_n is not used here. The pin is kept so that every bank has the same control ports.
-XCs1 n1 x1 cap_cmim w=3.28u l=3.28u $ 16.7 fF, about a third of the 45-degree step
-XCs2 n2 x2 cap_cmim w=3.18u l=3.18u $ 15.7 fF, about a third of the step
-XCs3 n3 x3 cap_cmim w=3.28u l=3.28u $ mirror of XCs1
-XCx1 x1 gnd1 cap_cmim w=1.215u l=1.215u $ 2.4 fF, lets the capacitor corner offset the switch corner
-XCx2 x2 gnd2 cap_cmim w=1.67u l=1.67u $ 4.5 fF, same purpose at the middle node
-XCx3 x3 gnd3 cap_cmim w=1.215u l=1.215u $ mirror of XCx1
-XM1 x1 gate1 gnd1 vss sg13_lv_nmos w=25.5u l=0.13u ng=10 $ 25 ohm on, the three switches share 10 um2 of gate
-XM2 x2 gate2 gnd2 vss sg13_lv_nmos w=25.9u l=0.13u ng=10 $ 25 ohm on, takes the rest of the gate area
-XM3 x3 gate3 gnd3 vss sg13_lv_nmos w=25.5u l=0.13u ng=10 $ mirror of XM1
-XR1 g gate1 vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant 0.43 ns
-XR2 g gate2 vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant 0.44 ns
-XR3 g gate3 vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant 0.43 ns
+XCs1 n1 x1 cap_cmim w=4.77u l=4.77u $ 34.9 fF, about a third of the 45-degree step
+XCs2 n2 x2 cap_cmim w=4.77u l=4.77u $ same as XCs1
+XCs3 n3 x3 cap_cmim w=4.77u l=4.77u $ mirror of XCs1
+XCx1 x1 gnd_rf cap_cmim w=4.39u l=4.39u $ 29.6 fF, lets the capacitor corner offset the switch corner
+XCx2 x2 gnd_rf cap_cmim w=4.39u l=4.39u $ same as XCx1
+XCx3 x3 gnd_rf cap_cmim w=4.39u l=4.39u $ mirror of XCx1
+XM1 x1 gate1 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ 16 ohm on, 16 fingers of 2.5 um
+XM2 x2 gate2 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ same as XM1
+XM3 x3 gate3 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ mirror of XM1
+XR1 g gate1 vss rppd w=0.5u l=15u $ 7.7 kohm, gate time constant about 0.5 ns
+XR2 g gate2 vss rppd w=0.5u l=15u $ same as XR1
+XR3 g gate3 vss rppd w=0.5u l=15u $ mirror of XR1
 
 * DC RETURN
-XRdc n1 vss vss rppd w=0.5u l=19u $ 9.8 kohm, holds n1 to n3 and the series coils at vss
+* Each node has its own resistor, so that nodes 1 and 3 stay mirror images.
+XRdc1 n1 vss vss rppd w=0.5u l=19u $ 9.8 kohm, holds n1 at vss
+XRdc2 n2 vss vss rppd w=0.5u l=19u $ same as XRdc1
+XRdc3 n3 vss vss rppd w=0.5u l=19u $ mirror of XRdc1
 
 .ends bank45

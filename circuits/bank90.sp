@@ -1,22 +1,29 @@
-.subckt bank90 in out tap_in tap_out gnd1 gnd2 g g_n vss
+.subckt bank90 in out x_in x_out gnd1 gnd2 g g_n vss
 
-* g is not used here. The pin is kept so that every bank has the same control ports.
+* MIM sides are whole multiples of 10 nm, because the generator draws an odd 5 nm step 5 nm larger.
 
 * BYPASS
-* Kept small, because its off capacitance sits across the Pi coil and steepens the step over the band.
-Xbypass in gate_bypass out vss sg13_lv_nmos w=27.6u l=0.13u ng=12  $ 23 ohm on in the reference state
-Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=20u  $ 10.3 kohm, 0.45 ns with 44 fF of gate
+* On in the reference state, across the stage.
+Xbypass in gate_bypass out vss sg13_lv_nmos w=37.5u l=0.13u ng=15 $ 17 ohm on, an odd count gives in and out eight stripes each
+Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=15u $ 7.7 kohm, gate time constant about 0.5 ns
 
 * PI CAPACITORS
-* Connected in both states. The reference state cancels them with the shunt coils.
-Xcpi_in in gnd1 cap_cmim w=3.87u l=3.87u  $ 25 fF, the switch junctions and extracted wiring make up the Pi capacitance
-Xcpi_out out gnd2 cap_cmim w=3.87u l=3.87u  $ mirror of Xcpi_in
+* Connected in both states. Their bottom plates are the drain nodes, whose coils hang outside the bank.
+Xcpi_in in x_in cap_cmim w=5.01u l=5.01u $ 38.5 fF, first cut of the Pi capacitance
+Xcpi_out out x_out cap_cmim w=5.01u l=5.01u $ mirror of Xcpi_in
 
 * SHUNT SWITCHES
-* On in the reference state only. Their drain coils open the branch in the phase state.
-Xshunt_in tap_in gate_shunt_in gnd1 vss sg13_lv_nmos w=58.56u l=0.13u ng=24  $ 11 ohm, rest of the 18.7 um2 budget
-Xrgate_shunt_in g_n gate_shunt_in vss rppd w=0.5u l=10u  $ 5.2 kohm, 0.49 ns with 94 fF of gate
-Xshunt_out tap_out gate_shunt_out gnd2 vss sg13_lv_nmos w=58.56u l=0.13u ng=24  $ mirror of Xshunt_in
-Xrgate_shunt_out g_n gate_shunt_out vss rppd w=0.5u l=10u  $ mirror of Xrgate_shunt_in
+* On in the phase state only.
+* A fixed shunt Xcf_in (in to gnd1) or a drain MIM Xcx_in (x_in to gnd1), with their mirrors, joins
+* here once its side reaches 1.2 um. The layout draws whichever of them the netlist holds.
+Xshunt_in x_in gate_shunt_in gnd1 vss sg13_lv_nmos w=20u l=0.13u ng=8 $ 32 ohm on, 8 fingers of 2.5 um
+Xrgate_shunt_in g gate_shunt_in vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant about 0.33 ns
+Xshunt_out x_out gate_shunt_out gnd2 vss sg13_lv_nmos w=20u l=0.13u ng=8 $ mirror of Xshunt_in
+Xrgate_shunt_out g gate_shunt_out vss rppd w=0.5u l=20u $ mirror of Xrgate_shunt_in
+
+* DC RETURN
+* Nothing else holds in and out at vss while the bypass is off.
+XRdc_in in vss vss rppd w=0.5u l=19u $ 9.8 kohm, holds in at vss
+XRdc_out out vss vss rppd w=0.5u l=19u $ mirror of XRdc_in
 
 .ends bank90

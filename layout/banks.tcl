@@ -7,6 +7,115 @@ if {[info exists env(BANKS)]} { set banks $env(BANKS) }
 set out build/layout
 if {[info exists env(LAYOUT_OUT)]} { set out $env(LAYOUT_OUT) }
 file mkdir $out
+set circuits [file join [file dirname [file dirname [file normalize [info script]]]] circuits]
+
+# SCHEMATIC SIZES
+# Every device size comes from the instance lines of circuits/BANK.sp, so that the drawing
+# can't drift from the schematic. A missing instance or an unreadable size stops the script.
+
+proc schematic_read {bank} {
+    set path [file join $::circuits $bank.sp]
+    set file [open $path]
+    set text [regsub -all {\n\+} [read $file] " "]
+    close $file
+    set ::schematic [dict create path $path devices {}]
+    set devices [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} [lindex [split $line {$}] 0]]
+        if {![string match -nocase x* [lindex $words 0]]} { continue }
+        if {[dict exists $devices [lindex $words 0]]} { schematic_fail "two instances named [lindex $words 0]" }
+        set nodes {}
+        set sizes [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^([A-Za-z]+)=(\S+)$} $word -> key value]} {
+                dict set sizes [string tolower $key] $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        dict set devices [lindex $words 0] [dict create model [lindex $nodes end] sizes $sizes]
+    }
+    set ::schematic [dict create path $path devices $devices]
+}
+
+proc schematic_fail {message} {
+    error "[dict get $::schematic path]: $message"
+}
+
+proc schematic_sizes {name model} {
+    set devices [dict get $::schematic devices]
+    if {![dict exists $devices $name]} { schematic_fail "no instance $name" }
+    set found [dict get $devices $name model]
+    if {$found ne $model} { schematic_fail "$name is a $found, not a $model" }
+    return [dict get $devices $name sizes]
+}
+
+# Length in um, from a SPICE value with the suffix u or n, or in metres with none.
+proc schematic_length {name sizes key} {
+    if {![dict exists $sizes $key]} { schematic_fail "$name has no $key" }
+    set text [dict get $sizes $key]
+    if {[regexp {^([0-9.eE+-]+)u$} $text -> value] && [string is double -strict $value]} {
+        return [expr {double($value)}]
+    }
+    if {[regexp {^([0-9.eE+-]+)n$} $text -> value] && [string is double -strict $value]} {
+        return [expr {$value / 1000.0}]
+    }
+    if {[string is double -strict $text]} { return [expr {$text * 1e6}] }
+    schematic_fail "$name has $key=$text, which is no length"
+}
+
+# A length on the 10 nm grid, or a failure naming the instance.
+proc schematic_grid {name key value} {
+    set steps [expr {round($value * 100.0)}]
+    if {abs($value * 100.0 - $steps) > 1e-6} { schematic_fail "$name has $key=${value}u, off the 10 nm grid" }
+    return [expr {$steps / 100.0}]
+}
+
+# MIM sides as {w l}. The generator draws an odd 5 nm step 5 nm larger, so sides keep to 10 nm.
+proc mim_size {name} {
+    set sizes [schematic_sizes $name cap_cmim]
+    set side {}
+    foreach key {w l} {
+        lappend side [schematic_grid $name $key [schematic_length $name $sizes $key]]
+    }
+    lassign $side w l
+    if {min($w, $l) < 1.14 || $w * $l < 1.3 - 1e-9} { schematic_fail "$name is under 1.14 um or 1.30 um2 (MIM.a, MIM.f)" }
+    return $side
+}
+
+# An optional MIM: its sides, or nothing when the netlist has no such instance.
+proc mim_optional {name} {
+    if {![dict exists $::schematic devices $name]} { return {} }
+    return [mim_size $name]
+}
+
+# Finger width and finger count of a switch. The generator's w is per finger.
+proc switch_size {name} {
+    set sizes [schematic_sizes $name sg13_lv_nmos]
+    set width [schematic_length $name $sizes w]
+    set length [schematic_length $name $sizes l]
+    if {abs($length - 0.13) > 1e-6} { schematic_fail "$name has l=${length}u, the switches are drawn at 0.13u" }
+    if {![dict exists $sizes ng] || ![string is integer -strict [dict get $sizes ng]] || [dict get $sizes ng] < 1} {
+        schematic_fail "$name has no whole finger count ng"
+    }
+    set fingers [dict get $sizes ng]
+    return [list [schematic_grid $name "w/ng" [expr {$width / $fingers}]] $fingers]
+}
+
+proc resistor_length {name} {
+    set sizes [schematic_sizes $name rppd]
+    set width [schematic_length $name $sizes w]
+    if {abs($width - 0.5) > 1e-6} { schematic_fail "$name has w=${width}u, the resistors are drawn at 0.5u" }
+    return [schematic_grid $name l [schematic_length $name $sizes l]]
+}
+
+# Sizes of a device that has a mirror image, read with the given reader. Both must be alike, or
+# the two halves of the bank would differ.
+proc schematic_mirror {reader first second} {
+    set size [$reader $first]
+    if {[$reader $second] ne $size} { schematic_fail "$second is no mirror image of $first" }
+    return $size
+}
 
 # SHAPES
 # Coordinates are in um on the 5 nm grid.
@@ -43,308 +152,533 @@ proc place {name x y turn device args} {
 # Magic writes an rppd without EXTBlock (111/0), and the extraction then finds no resistor. Each
 # resistor body and its heads, 0.18 um beyond the poly, is collected here and written as a mask hint.
 proc extblock {x1 y1 x2 y2} {
-    lappend ::blocks $x1 $y1 $x2 $y2
+    lappend ::blocks [expr {min($x1, $x2)}] $y1 [expr {max($x1, $x2)}] $y2
 }
 
-# SWITCHED SHUNT BANKS
-# bank45, bank22 and bank11 share one way of drawing a shunt node.
+# Via stack of 0.2 um cuts in 0.4 um squares of metal, which also meets the minimum metal area.
+proc stack {x y layers} {
+    foreach layer $layers {
+        set half [expr {[string match via* $layer] ? 0.1 : 0.2}]
+        rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
 
-# Column coordinates run from the outer edge (u = 0) towards the mirror axis.
-proc shunt_local {frame layer u1 v1 u2 v2} {
+# MIRRORED FRAMES
+# A frame is {origin side}. Its u axis runs along +x for side 1 and along -x for side -1, so one
+# set of numbers draws a node and its mirror image. Devices in a side -1 frame are flipped.
+
+proc fx {frame u} {
     lassign $frame origin side
-    rect $layer [expr {$origin + $side * $u1}] $v1 [expr {$origin + $side * $u2}] $v2
+    return [expr {$origin + $side * $u}]
+}
+
+proc frect {frame layer u1 v1 u2 v2} {
+    rect $layer [fx $frame $u1] $v1 [fx $frame $u2] $v2
+}
+
+proc fpin {frame name layer u1 v1 u2 v2} {
+    pin $name $layer [fx $frame $u1] $v1 [fx $frame $u2] $v2
+}
+
+proc fstack {frame u v layers} {
+    stack [fx $frame $u] $v $layers
+}
+
+proc fplace {frame name u v turn device args} {
+    place $name [fx $frame $u] $v $turn $device {*}$args
+    if {[lindex $frame 1] < 0} {
+        select cell $name
+        sideways
+        select clear
+    }
+}
+
+# KIT DEVICES
+
+# Bottom plate outline: 0.6 um of Metal5 round the MIM.
+proc mim_outline {size} {
+    lassign $size w l
+    return [list [expr {$w + 1.2}] [expr {$l + 1.2}]]
 }
 
 # The generator insets the MIM contact by 0.2 um, which leaves no room for a Vmim cut
 # below 1.54 um. Small capacitors are drawn without the inset so that the top plate keeps its via.
-proc shunt_mim {name frame uleft size} {
-    lassign $frame origin side
-    set outline [expr {$size + 1.2}]
-    set parameters [list w $size l $size]
-    if {$size < 2.0} { lappend parameters wmin 1.14 lmin 1.14 }
-    if {$size < 1.54} { lappend parameters cap_surround 0 }
-    set x [expr {$origin + $side * ($uleft + $outline / 2.0)}]
-    place $name $x [expr {-$outline / 2.0}] 0 cap_cmim {*}$parameters
+proc mim_inset {size} {
+    return [expr {[tcl::mathfunc::min {*}$size] < 1.54 ? 0.0 : 0.2}]
 }
 
-# Stripe k of a switch sits at (k - nf/2) * 0.51 um from its centre. Counted from the outer
-# side, odd stripes are the drain (x) and even stripes the source (gnd). The generator puts the
-# metal2 of each stripe in one half only, drains north and sources south, so that the drain and
-# source metal2 never run side by side.
-proc shunt_straps {frame center middle width fingers} {
-    lassign $frame origin side
-    set top [expr {$width / 2.0 - 0.235}]
+# Half sides of the TopMetal1 top plate, which is never narrower than 1.64 um.
+proc mim_plate {size} {
+    lassign $size w l
+    set inset [mim_inset $size]
+    return [list [expr {max($w - 2 * $inset, 1.64) / 2.0}] [expr {max($l - 2 * $inset, 1.64) / 2.0}]]
+}
+
+proc mim_place {frame name u v size} {
+    lassign $size w l
+    set parameters [list w $w l $l]
+    if {min($w, $l) < 2.0} { lappend parameters wmin 1.14 lmin 1.14 }
+    if {[mim_inset $size] == 0.0} { lappend parameters cap_surround 0 }
+    fplace $frame $name $u $v 0 cap_cmim {*}$parameters
+}
+
+# Vertical poly resistor with its upper pad at v. Returns the v of its lower pad, of the bottom of
+# its guard ring and of the bottom of its cell.
+proc resistor_place {frame name u v length} {
+    set center [expr {$v - $length / 2.0 - 0.24}]
+    fplace $frame $name $u $center 0 rppd w 0.5 l $length bar 0
+    set x [fx $frame $u]
+    extblock [expr {$x - 0.43}] [expr {$center - $length / 2.0 - 0.61}] [expr {$x + 0.43}] [expr {$center + $length / 2.0 + 0.61}]
+    return [dict create pad [expr {$center - $length / 2.0 - 0.24}] ring [expr {$center - $length / 2.0 - 1.07}] \
+        cell [expr {$center - $length / 2.0 - 1.17}]]
+}
+
+# SHUNT NODES
+# A shunt node is a column that holds, from the top, the fixed MIM (n to ground), the series MIM
+# (n to x), the switch (x to ground) and the drain MIM (x to ground). The column is symmetric about
+# its own axis, so that the node on bank45's axis leaves nodes 1 and 3 the same surroundings. A node
+# is {fixed series drain finger fingers}, and the fixed and drain MIM may be empty.
+
+# Upper pads of the resistor strips, low enough that the cells stay under the top edge.
+set pad_top -1.05
+
+# Rows shared by the nodes of a bank, set by the largest of each device.
+proc shunt_rows {nodes} {
+    set fixed 0.0
+    set series 0.0
+    set finger 0.0
+    foreach node $nodes {
+        lassign $node fixed_size series_size drain_size finger_size
+        if {$fixed_size ne {}} { set fixed [expr {max($fixed, [lindex [mim_outline $fixed_size] 1])}] }
+        set series [expr {max($series, [lindex [mim_outline $series_size] 1])}]
+        set finger [expr {max($finger, $finger_size)}]
+    }
+    set series_top [expr {$fixed > 0.0 ? -$fixed - 1.0 : 0.0}]
+    set series_bottom [expr {$series_top - $series}]
+
+    # The x via's TopMetal1 stays 1.66 um, 0.02 um more than TM1.b, below every series top plate.
+    set plate 0.0
+    foreach node $nodes {
+        set height [lindex [mim_outline [lindex $node 1]] 1]
+        set bottom [expr {$series_bottom + $height / 2.0 - [lindex [mim_plate [lindex $node 1]] 1]}]
+        set plate [expr {min($plate, $bottom)}]
+    }
+    set switch [expr {$plate - 2.48 - 0.3 - $finger / 2.0}]
+    set ring [expr {$switch - $finger / 2.0 - 0.77}]
+    return [dict create series_bottom $series_bottom switch $switch ring $ring \
+        ground_top [expr {$switch - 0.6}] ground_bottom [expr {$ring - 1.0}]]
+}
+
+# Half widths and bottom of one node. The ground legs of the fixed MIM keep 1 um from the x metal.
+proc shunt_plan {node rows} {
+    lassign $node fixed series drain finger fingers
+    set edge [expr {$fingers * 0.255 + 0.1}]
+    set series_width [lindex [mim_outline $series] 0]
+    set half [expr {max($fingers * 0.255 + 0.69, $edge, $series_width / 2.0, 0.82)}]
+    set ground $edge
+    set leg 0.0
+    if {$fixed ne {}} {
+        set leg [expr {max($edge, $series_width / 2.0) + 1.0}]
+        set ground [expr {$leg + 0.8}]
+        set half [expr {max($half, $ground, [lindex [mim_outline $fixed] 0] / 2.0)}]
+    }
+    set bottom [dict get $rows ground_bottom]
+    if {$drain ne {}} {
+        lassign [mim_outline $drain] width height
+        set half [expr {max($half, $width / 2.0)}]
+        set bottom [expr {min($bottom, [dict get $rows ring] - $height)}]
+    }
+    return [dict create half $half ground $ground leg $leg bottom $bottom \
+        via [expr {[dict get $rows switch] + $finger / 2.0 + 0.3}]]
+}
+
+# Stripe k of a switch sits at (k - nf/2) * 0.51 um from its centre. Odd stripes are the drain
+# (x) and even stripes the source (ground). The generator puts the Metal2 of each stripe in one half
+# only, drains north and sources south, so that the drain and source Metal2 never run side by side.
+proc shunt_straps {frame v finger fingers} {
+    set top [expr {$finger / 2.0 - 0.235}]
     set edge [expr {$fingers * 0.255 + 0.1}]
 
     # DRAIN AND SOURCE VIAS
     for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$center + $side * ($k - $fingers / 2.0) * 0.51}]
+        set u [expr {($k - $fingers / 2.0) * 0.51}]
         set sign [expr {$k % 2 ? 1 : -1}]
-        rect via2 [expr {$x - 0.1}] [expr {$middle + $sign * 0.32}] \
-            [expr {$x + 0.1}] [expr {$middle + $sign * ($top - 0.05)}]
+        frect $frame via2 [expr {$u - 0.1}] [expr {$v + $sign * 0.32}] [expr {$u + 0.1}] [expr {$v + $sign * ($top - 0.05)}]
     }
 
     # PLATES UP TO METAL5
-    # Metal4 and metal5 stop 0.6 um from the middle, to keep the drain and source plates apart.
+    # Metal4 and Metal5 stop 0.6 um from the middle, to keep the drain and source plates apart.
     foreach sign {1 -1} {
-        set y2 [expr {$middle + $sign * $top}]
-        rect m3 [expr {$center - $edge}] [expr {$middle + $sign * 0.27}] [expr {$center + $edge}] $y2
+        set v2 [expr {$v + $sign * $top}]
+        frect $frame m3 -$edge [expr {$v + $sign * 0.27}] $edge $v2
         foreach layer {m4 m5} {
-            rect $layer [expr {$center - $edge}] [expr {$middle + $sign * 0.6}] [expr {$center + $edge}] $y2
+            frect $frame $layer -$edge [expr {$v + $sign * 0.6}] $edge $v2
         }
-        set y1 [expr {$middle + $sign * 0.66}]
-        set y2 [expr {$middle + $sign * ($top - 0.06)}]
         foreach via {via3 via4} {
-            rect $via [expr {$center - $edge + 0.06}] $y1 [expr {$center + $edge - 0.06}] $y2
+            frect $frame $via [expr {-$edge + 0.06}] [expr {$v + $sign * 0.66}] [expr {$edge - 0.06}] \
+                [expr {$v + $sign * ($top - 0.06)}]
         }
     }
 }
 
-# The generator labels even stripes as drains. Its via coverage with a leading minus keeps the
-# vias at the north end, a plus at the south end.
-proc shunt_switch {name x y width fingers side} {
-    if {$side > 0 || $fingers % 2 == 0} {
-        set vias {viasrc -40 viadrn +40}
+# Draws the node's devices and metal down to its ground rows. The x strap is left at its via,
+# for the bank to carry down to its bottom edge. Names are {fixed series switch drain}.
+proc shunt_node {frame node rows names} {
+    lassign $node fixed series drain finger fingers
+    lassign $names fixed_name series_name switch_name drain_name
+    set plan [shunt_plan $node $rows]
+    set edge [expr {$fingers * 0.255 + 0.1}]
+    set switch [dict get $rows switch]
+    set series_bottom [dict get $rows series_bottom]
+    set series_height [lindex [mim_outline $series] 1]
+    set series_center [expr {$series_bottom + $series_height / 2.0}]
+    set series_plate [expr {$series_center + [lindex [mim_plate $series] 1]}]
+
+    # FIXED MIM
+    # Its bottom plate reaches the ground rows through a leg on each side of the column.
+    if {$fixed ne {}} {
+        set height [lindex [mim_outline $fixed] 1]
+        mim_place $frame $fixed_name 0 [expr {-$height / 2.0}] $fixed
+        set plate [expr {-$height / 2.0 - [lindex [mim_plate $fixed] 1]}]
+        frect $frame m6 -0.82 $series_plate 0.82 $plate
+        set leg [dict get $plan leg]
+        set ground [dict get $plan ground]
+        frect $frame m5 -$ground -$height $ground [expr {-$height + 0.8}]
+        foreach sign {1 -1} {
+            frect $frame m5 [expr {$sign * $leg}] [dict get $rows ground_top] [expr {$sign * $ground}] [expr {-$height + 0.8}]
+        }
     } else {
-        set vias {viasrc +40 viadrn -40}
+        frect $frame m6 -0.82 $series_plate 0.82 0
     }
-    place $name $x $y 0 sg13_lv_nmos w $width l 0.13 nf $fingers guard 1 conn_gates 1 {*}$vias
-}
 
-# Column positions, counted from the outer edge: series MIM, switch centre, the gap that holds
-# the DC tap, fixed MIM and the full width.
-proc shunt_plan {fixed series drain fingers} {
-    set seriessize [expr {$series + 1.2}]
-    set edge [expr {$fingers * 0.255 + 0.1}]
-    set useries [expr {$drain + 1.2 + 2.08}]
-    set ucenter [grid [expr {$useries + $seriessize / 2.0}]]
-    set uinner [expr {max($useries + $seriessize, $ucenter + $edge) + 0.3}]
-    set ufixed [expr {$uinner + 0.92}]
-    return [dict create useries $useries ucenter $ucenter uinner $uinner ufixed $ufixed \
-        span [expr {$ufixed + $fixed + 1.2}]]
-}
+    # SERIES MIM
+    mim_place $frame $series_name 0 $series_center $series
 
-# One shunt node: fixed MIM, switched MIM, drain MIM and switch. Returns the switch centre,
-# its gate lead, the bottom of its body ring and, with a DC tap, the point where the metal4 lead
-# to the bias resistor starts.
-proc shunt_node {k frame fixed series drain width fingers tap} {
-    lassign $frame origin side
-    set drainsize [expr {$drain + 1.2}]
-    set seriessize [expr {$series + 1.2}]
-    set fixedsize [expr {$fixed + 1.2}]
-    set half [expr {$width / 2.0 - 0.235}]
-    set edge [expr {$fingers * 0.255 + 0.1}]
-
-    # PLACEMENT
-    set plan [shunt_plan $fixed $series $drain $fingers]
-    dict with plan {}
-    set vcenter [expr {-$seriessize - $half}]
-
-    shunt_mim Cx$k $frame 0 $drain
-    shunt_mim Cs$k $frame $useries $series
-    shunt_mim Cf$k $frame $ufixed $fixed
-    set xcenter [expr {$origin + $side * $ucenter}]
-    shunt_switch M$k $xcenter $vcenter $width $fingers $side
-    shunt_straps $frame $xcenter $vcenter $width $fingers
-
-    # NODE N ON TOPMETAL1
-    shunt_local $frame m6 [expr {$useries + $seriessize - 0.8}] [expr {-$seriessize + 0.8}] [expr {$ufixed + 0.8}] 0
+    # SWITCH
+    fplace $frame $switch_name 0 $switch 0 sg13_lv_nmos w $finger l 0.13 nf $fingers guard 1 conn_gates 1 \
+        viasrc -40 viadrn +40
+    shunt_straps $frame $switch $finger $fingers
+    frect $frame m5 -$edge [expr {$switch + 0.6}] $edge [expr {$series_bottom + 0.1}]
 
     # NODE X
-    # Magic rounds the plates of a MIM whose cell is an odd number of grid steps wide, so this
-    # TopMetal1 keeps 0.02 um more than the rule from the top plate of the series MIM.
-    set plate [expr {max(($drain - ($drain < 1.54 ? 0.0 : 0.4)) / 2.0, 0.82)}] ;# half the top plate
-    set udrain [expr {$drainsize / 2.0}]
-    set vdrain [expr {-$drainsize / 2.0}]
-    shunt_local $frame m6 [expr {$udrain - $plate}] [expr {$vdrain - $plate}] [expr {$udrain + $plate}] 0
-    shunt_local $frame m6 $udrain [expr {$vdrain - $plate}] [expr {$useries - 0.86}] [expr {$vdrain + $plate}]
-    shunt_local $frame m5 [expr {$useries - 1.8}] [expr {$vdrain - 0.31}] $useries [expr {$vdrain + 0.31}]
-    shunt_local $frame via5 [expr {$useries - 1.8}] [expr {$vdrain - 0.31}] [expr {$useries - 1.18}] [expr {$vdrain + 0.31}]
-    shunt_local $frame m5 [expr {$ucenter - $edge}] [expr {$vcenter + 0.6}] [expr {$ucenter + $edge}] [expr {-$seriessize + 0.1}]
+    set via [dict get $plan via]
+    frect $frame via5 -0.31 [expr {$via - 0.31}] 0.31 [expr {$via + 0.31}]
+    frect $frame m6 -0.82 [expr {$via - 0.82}] 0.82 [expr {$via + 0.82}]
+
+    # DRAIN MIM
+    if {$drain ne {}} {
+        mim_place $frame $drain_name 0 [expr {[dict get $rows ring] - [lindex [mim_outline $drain] 1] / 2.0}] $drain
+    }
+
+    # GROUND ROWS
+    set ground [dict get $plan ground]
+    frect $frame m5 -$ground [dict get $rows ground_bottom] $ground [dict get $rows ground_top]
+    return $plan
+}
+
+# Gate lead from the north gate bar of a switch: along the bar on Metal2 past the ring, then on
+# Metal3 to the resistor strip at u = strip and up to its upper pad.
+proc shunt_gate {frame v finger fingers strip} {
+    set sign [expr {$strip > 0 ? 1 : -1}]
+    set end [expr {$fingers * 0.255}]
+    set bar [expr {$v + $finger / 2.0 + 0.22}]
+    set via [expr {$sign * ($end + 0.89)}]
+    frect $frame m2 [expr {$sign * ($end - 0.1)}] [expr {$bar - 0.1}] $via [expr {$bar + 0.1}]
+    fstack $frame $via $bar {m2 via2 m3}
+    frect $frame m3 $via [expr {$bar - 0.15}] $strip [expr {$bar + 0.15}]
+    frect $frame m3 [expr {$strip - 0.15}] [expr {$bar - 0.15}] [expr {$strip + 0.15}] $::pad_top
+    fstack $frame $strip $::pad_top {m2 via2 m3}
+}
+
+# Body ties on Metal1 from the switch ring to the nearest strip ring, and on from strip to strip.
+# Strips are listed from the column outwards.
+proc shunt_body {frame v fingers strips} {
+    set from [expr {$fingers * 0.255 + 0.45}]
+    foreach strip $strips {
+        set sign [expr {$strip > 0 ? 1 : -1}]
+        frect $frame m1 [expr {$sign * $from}] [expr {$v - 0.2}] [expr {$strip - $sign * 0.75}] [expr {$v + 0.2}]
+        set from [expr {abs($strip) + 0.75}]
+    }
+}
+
+# DC return resistor in the strip at u = strip: its upper pad rises to the node's TopMetal1, which
+# runs along the top edge from the column, and its lower pad ties to its guard ring. That pad
+# alone is 0.133 um2 of Metal2, under M2.d, so it gets a patch.
+proc shunt_return {frame name strip length} {
+    set resistor [resistor_place $frame $name $strip $::pad_top $length]
+    fstack $frame $strip $::pad_top {m2 via2 m3 via3 m4 via4}
+    frect $frame m5 [expr {$strip - 0.31}] [expr {$::pad_top - 0.31}] [expr {$strip + 0.31}] [expr {$::pad_top + 0.31}]
+    frect $frame via5 [expr {$strip - 0.31}] [expr {$::pad_top - 0.31}] [expr {$strip + 0.31}] [expr {$::pad_top + 0.31}]
+    frect $frame m6 [expr {min($strip - 0.82, -0.82)}] -1.8 [expr {max($strip + 0.82, 0.82)}] 0
+    set pad [dict get $resistor pad]
+    frect $frame m1 [expr {$strip - 0.23}] [expr {[dict get $resistor ring] + 0.05}] [expr {$strip + 0.23}] $pad
+    fstack $frame $strip $pad {m2}
+    return $resistor
+}
+
+# Bottom rows of a bank at v: the vss bus on Metal1 and above it the g bus on Metal3.
+proc bus_vss {x1 x2 v} {
+    rect m1 $x1 $v $x2 [expr {$v + 0.5}]
+}
+
+proc bus_tie {x ring v} {
+    rect m1 [expr {$x - 0.3}] [expr {$v + 0.4}] [expr {$x + 0.3}] [expr {$ring + 0.1}]
+}
+
+proc bus_gate {x pad v} {
+    rect m2 [expr {$x - 0.15}] [expr {$v + 0.95}] [expr {$x + 0.15}] $pad
+    stack $x [expr {$v + 0.95}] {m2 via2 m3}
+}
+
+# SWITCHED SHUNT BANKS
+# bank45 has three nodes, the middle one on the axis, and bank22 and bank11 two mirrored nodes.
+# Each node carries its DC return strip on one side and its gate resistor strip on the other.
+
+proc shunt_bank {bank count} {
+    schematic_read $bank
+
+    # SIZES
+    set nodes {}
+    set gates {}
+    set returns {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set m [expr {$count + 1 - $k}]
+        lappend nodes [list [schematic_mirror mim_size XCf$k XCf$m] [schematic_mirror mim_size XCs$k XCs$m] \
+            [schematic_mirror mim_size XCx$k XCx$m] {*}[schematic_mirror switch_size XM$k XM$m]]
+        lappend gates [schematic_mirror resistor_length XR$k XR$m]
+        lappend returns [schematic_mirror resistor_length XRdc$k XRdc$m]
+    }
+    set rows [shunt_rows $nodes]
+
+    # PLACEMENT
+    # Strips sit 0.5 um clear of the column and of each other.
+    set strips {}
+    foreach node $nodes {
+        lappend strips [expr {[dict get [shunt_plan $node $rows] half] + 1.49}]
+    }
+    if {$count == 2} {
+        set center [expr {[lindex $strips 0] + 1.49}]
+        set frames [list [list -$center 1] [list $center -1]]
+    } else {
+        set center [expr {[lindex $strips 0] + [lindex $strips 1] + 2.48}]
+        set frames [list [list -$center 1] {0 1} [list $center -1]]
+    }
+
+    # NODES AND STRIPS
+    set bottom 0.0
+    set pads {}
+    set rings {}
+    set plans {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set i [expr {$k - 1}]
+        set frame [lindex $frames $i]
+        set node [lindex $nodes $i]
+        set strip [lindex $strips $i]
+        lassign $node fixed series drain finger fingers
+        set switch [dict get $rows switch]
+        set plan [shunt_node $frame $node $rows [list Cf$k Cs$k M$k Cx$k]]
+        lappend plans $plan
+        set dc [shunt_return $frame Rdc$k -$strip [lindex $returns $i]]
+        set resistor [resistor_place $frame R$k $strip $::pad_top [lindex $gates $i]]
+        shunt_gate $frame $switch $finger $fingers $strip
+        shunt_body $frame $switch $fingers -$strip
+        shunt_body $frame $switch $fingers $strip
+        lappend pads [dict get $resistor pad]
+        lappend rings [list [fx $frame -$strip] [dict get $dc ring] [fx $frame $strip] [dict get $resistor ring]]
+        set bottom [expr {min($bottom, [dict get $plan bottom], [dict get $dc cell], [dict get $resistor cell])}]
+    }
+    set bottom [expr {$bottom - 1.6}]
+
+    # NODE X
+    foreach frame $frames plan $plans {
+        frect $frame m6 -0.82 $bottom 0.82 [expr {[dict get $plan via] + 0.82}]
+    }
 
     # GROUND RETURN
-    set vband [expr {$vcenter - 0.6}]
-    shunt_local $frame m5 0 [expr {$vcenter - $half}] [expr {$ufixed + 0.6}] $vband
-    shunt_local $frame m5 0 [expr {$vcenter - $half}] 0.6 [expr {-$drainsize + 0.1}]
-    shunt_local $frame m5 $uinner [expr {$vcenter - $half}] [expr {$ufixed + 0.6}] \
-        [expr {max($vband, -$fixedsize + 0.6)}]
+    # One Metal5 bar joins the ground rows of all nodes and drops to gnd_rf at the centre.
+    set first [fx [lindex $frames 0] [dict get [lindex $plans 0] ground]]
+    set last [fx [lindex $frames end] [dict get [lindex $plans end] ground]]
+    rect m5 $first [dict get $rows ground_bottom] $last [dict get $rows ground_top]
+    rect m5 -0.82 $bottom 0.82 [dict get $rows ground_top]
 
-    # DC TAP
-    set xtap ""
-    if {$tap} {
-        set vtap [expr {-$seriessize / 2.0}]
-        shunt_local $frame m5 $uinner [expr {$vtap - 0.31}] [expr {$uinner + 0.62}] [expr {$vtap + 0.31}]
-        shunt_local $frame via5 $uinner [expr {$vtap - 0.31}] [expr {$uinner + 0.62}] [expr {$vtap + 0.31}]
-        shunt_local $frame m4 [expr {$uinner + 0.11}] [expr {$vtap - 0.2}] [expr {$uinner + 0.51}] [expr {$vtap + 0.2}]
-        shunt_local $frame via4 [expr {$uinner + 0.21}] [expr {$vtap - 0.1}] [expr {$uinner + 0.41}] [expr {$vtap + 0.1}]
-        set xtap [list [expr {$origin + $side * ($uinner + 0.31)}] $vtap]
+    # CONTROL AND SUPPLY ROWS
+    set left [fx [lindex $frames 0] [expr {-[lindex $strips 0] - 0.99}]]
+    set right [fx [lindex $frames end] [expr {-[lindex $strips end] - 0.99}]]
+    bus_vss $left $right $bottom
+    foreach ring $rings {
+        lassign $ring x1 v1 x2 v2
+        bus_tie $x1 $v1 $bottom
+        bus_tie $x2 $v2 $bottom
+    }
+    set gate_first [fx [lindex $frames 0] [lindex $strips 0]]
+    set gate_last [fx [lindex $frames end] [lindex $strips end]]
+    rect m3 $gate_first [expr {$bottom + 0.8}] $gate_last [expr {$bottom + 1.1}]
+    foreach frame $frames strip $strips pad $pads {
+        bus_gate [fx $frame $strip] $pad $bottom
     }
 
     # PORTS
-    pin n$k m6 [expr {$origin + $side * ($useries + $seriessize - 0.8)}] -0.3 \
-        [expr {$origin + $side * ($ufixed + 0.8)}] 0
-    pin x$k m6 [expr {$origin + $side * ($udrain - $plate)}] -0.3 \
-        [expr {$origin + $side * ($udrain + $plate)}] 0
-    pin gnd$k m5 [expr {$origin + $side * ($ufixed + $fixedsize - 0.6)}] -0.3 \
-        [expr {$origin + $side * ($ufixed + $fixedsize - 0.1)}] 0
-
-    # The gate bar has a tab under every poly head, so the gate wire lands on one tab to leave no notch.
-    set lead [expr {$xcenter + $side * ($fingers % 2 ? 0.0 : 0.255)}]
-    return [dict create center $xcenter lead $lead gate [expr {$vcenter - $width / 2.0 - 0.2}] \
-        ring [expr {$vcenter - $width / 2.0 - 0.77}] tap $xtap]
+    for {set k 1} {$k <= $count} {incr k} {
+        set frame [lindex $frames $k-1]
+        fpin $frame n$k m6 -0.82 -0.3 0.82 0
+        fpin $frame x$k m6 -0.82 $bottom 0.82 [expr {$bottom + 0.3}]
+    }
+    pin gnd_rf m5 -0.82 $bottom 0.82 [expr {$bottom + 0.3}]
+    rect m2 [expr {$gate_first - 0.15}] $bottom [expr {$gate_first + 0.15}] [expr {$bottom + 0.95}]
+    pin g m2 [expr {$gate_first - 0.15}] $bottom [expr {$gate_first + 0.15}] [expr {$bottom + 0.3}]
+    pin g_n m2 [expr {$right - 1.14}] $bottom [expr {$right - 0.84}] [expr {$bottom + 0.6}]
+    pin vss m1 [expr {$left + 0.69}] $bottom [expr {$left + 1.29}] [expr {$bottom + 0.3}]
 }
 
-# Poly resistor laid along x. The pad at the side given by first (+1 or -1) is R1.
-proc shunt_resistor {name x y length first} {
-    place $name $x $y [expr {$first > 0 ? 90 : 270}] rppd w 0.5 l $length bar 0
-    extblock [expr {$x - $length / 2.0 - 0.61}] [expr {$y - 0.43}] [expr {$x + $length / 2.0 + 0.61}] [expr {$y + 0.43}]
-    return [list [expr {$x + $first * ($length / 2.0 + 0.24)}] [expr {$x - $first * ($length / 2.0 + 0.24)}]]
+proc draw_bank45 {} {
+    shunt_bank bank45 3
 }
 
-proc shunt_stack {x y layers} {
-    foreach layer $layers {
-        if {[string match via* $layer]} {
-            rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        } else {
-            rect $layer [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+proc draw_bank22 {} {
+    shunt_bank bank22 2
+}
+
+proc draw_bank11 {} {
+    shunt_bank bank11 2
+}
+
+# BANK90
+# A shunt node on each side of the bypass, drawn as in the small banks, with the Pi capacitor as
+# its series MIM. Both resistor strips stand on the outer side of the node.
+
+# Join the stripes of a switch turned by 90 degrees with two vertical Metal2 bands, 0.7 um
+# either side of its centre. Even stripes go to the band on the side of even_side.
+proc bank90_fingers {x y count even_side} {
+    set half [expr {0.255 * $count}]
+    foreach side [list $even_side [expr {-$even_side}]] parity {0 1} {
+        set middle [expr {$x + 0.7 * $side}]
+        rect m2 [expr {$middle - 0.25}] [expr {$y - $half - 0.15}] [expr {$middle + 0.25}] [expr {$y + $half + 0.15}]
+        for {set k $parity} {$k <= $count} {incr k 2} {
+            set stripe [expr {$y - $half + 0.51 * $k}]
+            rect via1 [expr {$middle - 0.2}] [expr {$stripe - 0.1}] [expr {$middle + 0.2}] [expr {$stripe + 0.1}]
         }
     }
 }
 
-# Gate lead from a switch to its resistor pad on metal2.
-proc shunt_gate {node pad y} {
-    set x [dict get $node lead]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [dict get $node gate]
-    rect m2 $x [expr {$y - 0.15}] $pad [expr {$y + 0.15}]
-}
-
-proc shunt_body {node y} {
-    set x [dict get $node center]
-    rect m1 [expr {$x + 0.6}] [expr {$y + 0.75}] [expr {$x + 1.0}] [expr {[dict get $node ring] + 0.2}]
-}
-
-# DC return resistor row at ydc: its node pad rises to Metal4 and runs to the tap of node 1,
-# its other pad ties to vss on Metal1.
-proc shunt_return {node vss ydc xtap ytap} {
-    shunt_stack $node $ydc {m2 via2 m3 via3 m4}
-    rect m4 [expr {$xtap - 0.1}] [expr {$ydc - 0.2}] [expr {$xtap + 0.1}] $ytap
-    shunt_stack $vss $ydc {m2}
-    rect m1 $vss [expr {$ydc - 0.1}] [expr {$vss + 0.75}] [expr {$ydc + 0.1}]
-}
-
-proc draw_bank45 {} {
-    set outer {3.785 3.28 1.215 2.55 10}  ;# fixed, series and drain MIM, finger width, fingers
-    set middle {5.455 3.18 1.67 2.59 10}
-
-    # SHUNT NODES
-    set half [grid [expr {[dict get [shunt_plan {*}[lreplace $middle 3 3]] span] / 2.0}]]
-    set span [expr {$half + 1.0 + [dict get [shunt_plan {*}[lreplace $outer 3 3]] span]}]
-    set node1 [shunt_node 1 [list -$span 1] {*}$outer 1]
-    set node2 [shunt_node 2 [list -$half 1] {*}$middle 0]
-    set node3 [shunt_node 3 [list $span -1] {*}$outer 0]
-
-    # RESISTOR ROWS
-    # The outer gate resistors share the top row, one in each half, so their gate leads turn
-    # outwards. The middle one is centred so that its gate pad lies under its switch.
-    set yout [expr {min([dict get $node1 ring], [dict get $node2 ring]) - 1.5}]
-    set ydc [expr {$yout - 2.4}]
-    set y2 [expr {$yout - 4.8}]
-    lassign [dict get $node1 tap] xtap ytap
-    set lead2 [dict get $node2 lead]
-    set xout [expr {$lead2 - 10.24 - 0.92}]
-    lassign [shunt_resistor R1 $xout $yout 20 1] g1 gate1
-    lassign [shunt_resistor R3 [expr {-$xout}] $yout 20 -1] g3 gate3
-    lassign [shunt_resistor Rdc [expr {$xtap + 9.74}] $ydc 19 -1] dcnode dcvss
-    lassign [shunt_resistor R2 [expr {$lead2 + 10.24}] $y2 20 1] g2 gate2
-
-    # GATE LEADS
-    shunt_gate $node1 $gate1 $yout
-    shunt_gate $node2 $gate2 $y2
-    shunt_gate $node3 $gate3 $yout
-    foreach {x y} [list $g1 $yout $g3 $yout $g2 $y2] {
-        shunt_stack $x $y {m2 via2 m3}
+# Each band leaves on Metal3 at mid-height and rises beside the guard ring to Metal5, which climbs
+# to the node's TopMetal1 at the top edge. Only the Metal2 bands of in and out then face each other
+# across the switch, and the risers meet on Metal5, whose sides couple a third as much as TopMetal1's.
+proc bank90_riser {frame riser v} {
+    frect $frame via2 0.5 [expr {$v - 0.95}] 0.9 [expr {$v + 0.95}]
+    frect $frame m3 0.45 [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
+    foreach via {via3 via4} {
+        frect $frame $via [expr {$riser - 0.31}] [expr {$v - 0.95}] [expr {$riser + 0.31}] [expr {$v + 0.95}]
     }
-    rect m3 $g1 [expr {$yout - 0.2}] $g3 [expr {$yout + 0.2}]
-    rect m3 [expr {$g3 - 0.2}] $y2 [expr {$g3 + 0.2}] $yout
-    rect m3 $g3 [expr {$y2 - 0.2}] $g2 [expr {$y2 + 0.2}]
-
-    # DC RETURN
-    shunt_return $dcnode $dcvss $ydc $xtap $ytap
-
-    # BODY TIES
-    shunt_body $node1 $yout
-    shunt_body $node2 $ydc
-    shunt_body $node3 $yout
-    foreach x {-8 3.5} {
-        rect m1 [expr {$x - 0.3}] [expr {$ydc + 0.8}] [expr {$x + 0.3}] [expr {$yout - 0.8}]
-    }
-    rect m1 0.2 [expr {$y2 + 0.8}] 0.8 [expr {$ydc - 0.8}]
-
-    # CONTROL PORTS
-    set bottom [expr {$y2 - 1.3}]
-    rect m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] $y2
-    pin g m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] [expr {$bottom + 0.3}]
-    pin g_n m2 5.85 $bottom 6.15 [expr {$bottom + 0.6}]
-    rect m1 7.7 $bottom 8.3 [expr {$y2 - 0.8}]
-    pin vss m1 7.7 $bottom 8.3 [expr {$bottom + 0.3}]
+    frect $frame m4 [expr {$riser - 0.36}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
+    frect $frame m5 [expr {$riser - 0.36}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$::pad_top + 0.31}]
+    frect $frame via5 [expr {$riser - 0.31}] [expr {$::pad_top - 0.31}] [expr {$riser + 0.31}] [expr {$::pad_top + 0.31}]
 }
 
-# Two shunt nodes mirrored about the axis, as bank22 and bank11 have.
-proc shunt_pair {fixed series drain width fingers} {
-    # SHUNT NODES
-    set span [expr {[dict get [shunt_plan $fixed $series $drain $fingers] span] + 0.5}]
-    set node1 [shunt_node 1 [list -$span 1] $fixed $series $drain $width $fingers 1]
-    set node2 [shunt_node 2 [list $span -1] $fixed $series $drain $width $fingers 0]
+proc draw_bank90 {} {
+    schematic_read bank90
 
-    # RESISTOR ROWS
-    # Each gate resistor is centred so that its gate pad lies under its own switch.
-    set ydc [expr {min([dict get $node1 ring], [dict get $node2 ring]) - 1.5}]
-    set y1 [expr {$ydc - 2.4}]
-    set y2 [expr {$ydc - 4.8}]
-    lassign [dict get $node1 tap] xtap ytap
-    set lead1 [dict get $node1 lead]
-    set lead2 [dict get $node2 lead]
-    lassign [shunt_resistor Rdc [expr {$xtap + 9.74}] $ydc 19 -1] dcnode dcvss
-    lassign [shunt_resistor R1 [expr {$lead1 + 10.24}] $y1 20 1] g1 gate1
-    lassign [shunt_resistor R2 [expr {$lead2 - 10.24}] $y2 20 -1] g2 gate2
+    # SIZES
+    set node [list [schematic_mirror mim_optional Xcf_in Xcf_out] [schematic_mirror mim_size Xcpi_in Xcpi_out] \
+        [schematic_mirror mim_optional Xcx_in Xcx_out] {*}[schematic_mirror switch_size Xshunt_in Xshunt_out]]
+    set gate [schematic_mirror resistor_length Xrgate_shunt_in Xrgate_shunt_out]
+    set return [schematic_mirror resistor_length XRdc_in XRdc_out]
+    lassign [switch_size Xbypass] finger fingers
+    set bypass_length [resistor_length Xrgate_bypass]
+    lassign $node fixed series drain shunt_finger shunt_fingers
+    set rows [shunt_rows [list $node]]
+    set plan [shunt_plan $node $rows]
+    set switch [dict get $rows switch]
 
-    # GATE LEADS
-    shunt_gate $node1 $gate1 $y1
-    shunt_gate $node2 $gate2 $y2
-    shunt_stack $g1 $y1 {m2 via2 m3}
-    shunt_stack $g2 $y2 {m2 via2 m3}
-    rect m3 $g2 [expr {$y1 - 0.2}] $g1 [expr {$y1 + 0.2}]
-    rect m3 [expr {$g2 - 0.2}] $y2 [expr {$g2 + 0.2}] $y1
+    # PLACEMENT
+    # The risers keep 0.6 um of Metal5 clear of the nodes.
+    set riser [expr {$finger / 2.0 + 1.2}]
+    set center [expr {$riser + 0.96 + [dict get $plan half]}]
+    set strip_gate [expr {-[dict get $plan half] - 1.49}]
+    set strip_dc [expr {$strip_gate - 2.48}]
+    set end [expr {$fingers * 0.255}]
+    set bypass_v [expr {-1.0 - $end - 0.69}]
 
-    # DC RETURN
-    shunt_return $dcnode $dcvss $ydc $xtap $ytap
-
-    # BODY TIES
-    shunt_body $node1 $y1
-    shunt_body $node2 $ydc
-    foreach x {-4 4} {
-        rect m1 [expr {$x - 0.3}] [expr {$y1 + 0.8}] [expr {$x + 0.3}] [expr {$ydc - 0.8}]
-        rect m1 [expr {$x - 0.3}] [expr {$y2 + 0.8}] [expr {$x + 0.3}] [expr {$y1 - 0.8}]
+    # NODES AND STRIPS
+    set bottom 0.0
+    foreach side {in out} sign {-1 1} {
+        set frame [list [expr {$sign * $center}] [expr {-$sign}]]
+        shunt_node $frame $node $rows [list cf_$side cpi_$side shunt_$side cx_$side]
+        set dc [shunt_return $frame Rdc_$side $strip_dc $return]
+        set resistor [resistor_place $frame rgate_shunt_$side $strip_gate $::pad_top $gate]
+        shunt_gate $frame $switch $shunt_finger $shunt_fingers $strip_gate
+        shunt_body $frame $switch $shunt_fingers [list $strip_gate $strip_dc]
+        frect $frame m6 -0.82 -1.8 [expr {$center - $riser + 0.82}] 0
+        dict set pads $side [dict get $resistor pad]
+        dict set rings $side [list [fx $frame $strip_dc] [dict get $dc ring] [fx $frame $strip_gate] [dict get $resistor ring]]
+        set bottom [expr {min($bottom, [dict get $plan bottom], [dict get $dc cell], [dict get $resistor cell])}]
     }
 
-    # CONTROL PORTS
-    set bottom [expr {$y2 - 1.3}]
-    rect m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] $y2
-    pin g m2 [expr {$g2 - 0.15}] $bottom [expr {$g2 + 0.15}] [expr {$bottom + 0.3}]
-    pin g_n m2 -0.15 $bottom 0.15 [expr {$bottom + 0.6}]
-    rect m1 1.7 $bottom 2.3 [expr {$y2 - 0.8}]
-    pin vss m1 1.7 $bottom 2.3 [expr {$bottom + 0.3}]
-}
+    # BYPASS
+    place bypass 0 $bypass_v 90 sg13_lv_nmos w $finger l 0.13 nf $fingers guard 1 conn_gates 1 viasrc 0 viadrn 0
+    bank90_fingers 0 $bypass_v $fingers -1
+    bank90_riser {0 -1} $riser $bypass_v
+    bank90_riser {0 1} $riser $bypass_v
 
-proc draw_bank22 {} {
-    shunt_pair 4.815 2.985 2.11 2.44 11  ;# fixed, series and drain MIM, finger width, fingers
-}
+    # BYPASS GATE
+    # The resistor lies under the bypass and below the nodes' lowest device. The gate lead leaves
+    # the gate bar on the in side and runs over the resistor body to its pad.
+    set low [expr {$drain ne {} ? [dict get $plan bottom] : [dict get $rows ring]}]
+    set row [expr {min($bypass_v - $end - 0.69, $low) - 1.49}]
+    place rgate_bypass 0 $row 90 rppd w 0.5 l $bypass_length bar 0
+    extblock [expr {-$bypass_length / 2.0 - 0.61}] [expr {$row - 0.43}] [expr {$bypass_length / 2.0 + 0.61}] [expr {$row + 0.43}]
+    set pad [expr {$bypass_length / 2.0 + 0.24}]
+    set bar [expr {$finger / 2.0 + 0.22}]
+    rect m2 [expr {-$bar - 0.1}] [expr {$row - 0.15}] [expr {-$bar + 0.1}] [expr {$bypass_v - $end + 0.1}]
+    rect m2 -$pad [expr {$row - 0.15}] [expr {-$bar + 0.1}] [expr {$row + 0.15}]
+    rect m1 -0.15 [expr {$row + 0.8}] 0.15 [expr {$bypass_v - $end - 0.5}]
+    set bottom [expr {min($bottom, $row - 0.99) - 1.6}]
 
-proc draw_bank11 {} {
-    shunt_pair 4.21 2.21 1.15 2.65 6
+    # NODE X
+    foreach sign {-1 1} {
+        rect m6 [expr {$sign * $center - 0.82}] $bottom [expr {$sign * $center + 0.82}] [expr {[dict get $plan via] + 0.82}]
+    }
+
+    # GROUND RETURNS
+    # Each side returns through its own Metal5 bar and drops to its port at the outer corner.
+    set outer [expr {$center - $strip_dc + 0.99}]
+    foreach sign {-1 1} {
+        rect m5 [expr {$sign * ($center - [dict get $plan ground])}] [dict get $rows ground_bottom] \
+            [expr {$sign * $outer}] [dict get $rows ground_top]
+        rect m5 [expr {$sign * ($outer - 1.5)}] $bottom [expr {$sign * $outer}] [dict get $rows ground_top]
+    }
+
+    # CONTROL AND SUPPLY ROWS
+    bus_vss -$outer $outer $bottom
+    dict for {side ring} $rings {
+        lassign $ring x1 v1 x2 v2
+        bus_tie $x1 $v1 $bottom
+        bus_tie $x2 $v2 $bottom
+    }
+    bus_tie 0 [expr {$row - 0.89}] $bottom
+    set gate_x [expr {$center - $strip_gate}]
+    rect m3 -$gate_x [expr {$bottom + 0.8}] $gate_x [expr {$bottom + 1.1}]
+    bus_gate -$gate_x [dict get $pads in] $bottom
+    bus_gate $gate_x [dict get $pads out] $bottom
+    rect m2 [expr {$pad - 0.15}] $bottom [expr {$pad + 0.15}] $row
+    rect m2 [expr {-$pad - 0.15}] $bottom [expr {-$pad + 0.15}] [expr {$bottom + 0.95}]
+    stack -$pad [expr {$bottom + 0.95}] {m2 via2 m3}
+
+    # PORTS
+    pin in m6 [expr {-$center - 0.82}] -0.3 [expr {-$center + 0.82}] 0
+    pin out m6 [expr {$center - 0.82}] -0.3 [expr {$center + 0.82}] 0
+    pin x_in m6 [expr {-$center - 0.82}] $bottom [expr {-$center + 0.82}] [expr {$bottom + 0.3}]
+    pin x_out m6 [expr {$center - 0.82}] $bottom [expr {$center + 0.82}] [expr {$bottom + 0.3}]
+    pin gnd1 m5 -$outer $bottom [expr {-$outer + 1.5}] [expr {$bottom + 0.3}]
+    pin gnd2 m5 [expr {$outer - 1.5}] $bottom $outer [expr {$bottom + 0.3}]
+    pin g m2 [expr {-$pad - 0.15}] $bottom [expr {-$pad + 0.15}] [expr {$bottom + 0.3}]
+    pin g_n m2 [expr {$pad - 0.15}] $bottom [expr {$pad + 0.15}] [expr {$bottom + 0.3}]
+    pin vss m1 -0.3 $bottom 0.3 [expr {$bottom + 0.3}]
 }
 
 # BANK180
+# The switches and resistors are drawn for the sizes of the schematic below, which the script
+# checks. The MIMs follow the schematic: a larger XCb moves both halves outwards by shift, and the
+# XCa grow downwards from under the low-pass switches.
 
 # Join the 24 fingers of a switch centred at (x, y) with two narrow Metal2 bands, one on
 # the even stripes (drain) and one on the odd stripes (source). The kit's Metal2 stripes
@@ -378,11 +712,12 @@ proc bank180_stack {x1 x2 y top} {
 }
 
 # Side -1 draws in, a1, b1 and gnd1, and side 1 draws their mirror images out, a2, b2 and gnd2.
-proc bank180_half {side index} {
-    set column [expr {12.5 * $side}]
+# Every x beyond the high-pass capacitor is measured from its place at shift 0.
+proc bank180_half {side index frame} {
+    dict with frame {}
+    set column [expr {(12.5 + $shift) * $side}]
     set low_row -5.2
-    set cap_row -11.4
-    set bias_x [expr {21.19 * $side}]
+    set bias_x [expr {(21.19 + $shift) * $side}]
     set bias_y -2.6
 
     # SWITCHES
@@ -393,19 +728,25 @@ proc bank180_half {side index} {
     bank180_fingers $column $low_row 1
 
     # RESISTORS
-    place Rb$index [expr {10.07 * $side}] 3.4 90 rppd w 0.5 l 10 bar 0
-    place Ra$index [expr {10.07 * $side}] 6.0 90 rppd w 0.5 l 10 bar 0
+    place Rb$index [expr {(10.07 + $shift) * $side}] 3.4 90 rppd w 0.5 l 10 bar 0
+    place Ra$index [expr {(10.07 + $shift) * $side}] 6.0 90 rppd w 0.5 l 10 bar 0
     place Rbias$index $bias_x $bias_y 0 rppd w 0.5 l 20 bar 0
 
     # SHUNT CAPACITOR
-    place Ca$index $column $cap_row 0 cap_cmim w 4.825 l 4.825
+    # Its top edge stays under the low-pass switch, and a smaller one gets a Metal5 tab down
+    # to the ground port.
+    lassign $low_cap width height
+    set cap_y [expr {-8.385 - ($height + 1.2) / 2.0}]
+    mim_place {0 1} Ca$index $column $cap_y $low_cap
+    set cap_edge [expr {abs($column) + ($width + 1.2) / 2.0}]
+    rect metal5 [expr {($cap_edge - 1.515) * $side}] $bottom [expr {$cap_edge * $side}] [expr {-8.385 - $height - 1.1}]
 
     # INPUT NODE
     # Both drain bands rise to one TopMetal1 plate that reaches the outer edge.
     set outer [expr {$column + 6.25 * $side}]
-    bank180_stack $outer [expr {7.97 * $side}] -0.7 metal6
-    bank180_stack $outer [expr {7.97 * $side}] [expr {$low_row + 0.7}] metal6
-    rect metal6 [expr {22.18 * $side}] [expr {$low_row + 0.07}] [expr {7.6 * $side}] -0.07
+    bank180_stack $outer [expr {(7.97 + $shift) * $side}] -0.7 metal6
+    bank180_stack $outer [expr {(7.97 + $shift) * $side}] [expr {$low_row + 0.7}] metal6
+    rect metal6 [expr {(22.18 + $shift) * $side}] [expr {$low_row + 0.07}] [expr {(7.6 + $shift) * $side}] -0.07
 
     # LOW-PASS NODE
     set band [expr {$low_row - 0.7}]
@@ -414,14 +755,14 @@ proc bank180_half {side index} {
     rect via2 [expr {$column - 6.2}] [expr {$band - 0.2}] [expr {$column + 6.2}] [expr {$band + 0.2}]
     rect metal5 [expr {$column - 0.36}] $band [expr {$column + 0.36}] -7.95
     rect via5 [expr {$column - 0.31}] -7.9 [expr {$column + 0.31}] -7.28
-    rect metal6 [expr {$column - 0.82}] -14.415 [expr {$column + 0.82}] -6.96
+    rect metal6 [expr {$column - 0.82}] $bottom [expr {$column + 0.82}] -6.96
     rect metal3 [expr {$column + 5.8 * $side}] [expr {$band - 0.25}] [expr {$bias_x + 0.2 * $side}] [expr {$band + 0.25}]
     rect metal3 [expr {$bias_x - 0.2}] [expr {$band + 0.25}] [expr {$bias_x + 0.2}] -13.08
     rect via2 [expr {$bias_x - 0.1}] -12.98 [expr {$bias_x + 0.1}] -12.78
     rect metal2 [expr {$bias_x - 0.18}] -13.18 [expr {$bias_x + 0.18}] -12.58
 
     # HIGH-PASS NODE
-    set stack_x [expr {5.12 * $side}]
+    set stack_x [expr {(5.12 + $shift) * $side}]
     rect metal2 [expr {$column - 6.27 * $side}] 0.45 $stack_x 0.95
     rect metal3 [expr {$column + 6.25 * $side}] 0.45 $stack_x 0.95
     rect via2 [expr {$column + 6.2 * $side}] 0.5 [expr {$column - 6.2 * $side}] 0.9
@@ -433,205 +774,100 @@ proc bank180_half {side index} {
         rect $layer [expr {$stack_x - 0.36}] 0.34 [expr {$stack_x + 0.36}] 1.06
     }
     rect via5 [expr {$stack_x - 0.31}] 0.39 [expr {$stack_x + 0.31}] 1.01
-    rect metal6 [expr {4.3 * $side}] 0.07 [expr {5.94 * $side}] 9.015
+    rect metal6 [expr {(4.3 + $shift) * $side}] 0.07 [expr {(5.94 + $shift) * $side}] $top
 
     # GATE FEEDS
-    rect metal2 [expr {15.45 * $side}] 1.32 [expr {15.25 * $side}] 3.5
-    rect metal2 [expr {15.25 * $side}] 5.9 [expr {19.8 * $side}] 6.1
-    rect metal2 [expr {19.6 * $side}] 6.1 [expr {19.8 * $side}] [expr {$low_row + 1.32}]
-    rect metal2 [expr {19.8 * $side}] [expr {$low_row + 1.32}] [expr {18.5 * $side}] [expr {$low_row + 1.52}]
+    rect metal2 [expr {(15.45 + $shift) * $side}] 1.32 [expr {(15.25 + $shift) * $side}] 3.5
+    rect metal2 [expr {(15.25 + $shift) * $side}] 5.9 [expr {(19.8 + $shift) * $side}] 6.1
+    rect metal2 [expr {(19.6 + $shift) * $side}] 6.1 [expr {(19.8 + $shift) * $side}] [expr {$low_row + 1.32}]
+    rect metal2 [expr {(19.8 + $shift) * $side}] [expr {$low_row + 1.32}] [expr {(18.5 + $shift) * $side}] [expr {$low_row + 1.52}]
 
     # BODY AND GUARD TIES
-    rect metal1 [expr {19.21 * $side}] [expr {$low_row + 1.71}] [expr {19.05 * $side}] -1.71
-    rect metal1 [expr {20.46 * $side}] -2.8 [expr {19.05 * $side}] -2.4
-    rect metal1 [expr {13.0 * $side}] 1.71 [expr {12.7 * $side}] 2.67
-    rect metal1 [expr {13.0 * $side}] 4.13 [expr {12.7 * $side}] 5.27
+    rect metal1 [expr {(19.21 + $shift) * $side}] [expr {$low_row + 1.71}] [expr {(19.05 + $shift) * $side}] -1.71
+    rect metal1 [expr {(20.46 + $shift) * $side}] -2.8 [expr {(19.05 + $shift) * $side}] -2.4
+    rect metal1 [expr {(13.0 + $shift) * $side}] 1.71 [expr {(12.7 + $shift) * $side}] 2.67
+    rect metal1 [expr {(13.0 + $shift) * $side}] 4.13 [expr {(12.7 + $shift) * $side}] 5.27
     rect metal1 [expr {$bias_x - 0.23}] [expr {$bias_y + 10.095}] [expr {$bias_x + 0.23}] [expr {$bias_y + 11.07}]
     rect metal2 [expr {$bias_x - 0.18}] [expr {$bias_y + 9.94}] [expr {$bias_x + 0.18}] [expr {$bias_y + 10.54}]
 }
 
 proc draw_bank180 {} {
-    bank180_half -1 1
-    bank180_half 1 2
+    schematic_read bank180
+
+    # SIZES
+    foreach name {XMa1 XMa2 XMb1 XMb2} {
+        if {[switch_size $name] ne {2.4 24}} { schematic_fail "$name is drawn only as 24 fingers of 2.4 um" }
+    }
+    foreach name {XRa1 XRa2 XRb1 XRb2} {
+        if {[resistor_length $name] != 10.0} { schematic_fail "$name is drawn only with l=10u" }
+    }
+    foreach name {XRbias1 XRbias2} {
+        if {[resistor_length $name] != 20.0} { schematic_fail "$name is drawn only with l=20u" }
+    }
+    set low_cap [schematic_mirror mim_size XCa1 XCa2]
+    set high_cap [mim_size XCb]
+
+    # OUTLINE
+    # The risers of b1 and b2 keep 1.685 um from the top plate of XCb. Its bottom plate stays at
+    # y = 2.185 and its top sets the top edge, which never comes lower than at the first cut.
+    lassign [mim_plate $high_cap] plate_x plate_y
+    lassign [mim_outline $high_cap] cap_width cap_height
+    set shift [expr {max(0.0, $plate_x + 1.685 - 4.3)}]
+    set cap_y [expr {2.185 + $cap_height / 2.0}]
+    set top [expr {max(9.015, 2.185 + $cap_height)}]
+    set bottom [expr {min(-14.415, -8.385 - [lindex $low_cap 1] - 1.2)}]
+    set frame [dict create shift $shift top $top bottom $bottom low_cap $low_cap]
+
+    bank180_half -1 1 $frame
+    bank180_half 1 2 $frame
 
     # HIGH-PASS CAPACITOR
     # The top plate (b1) joins the left TopMetal1 riser and the bottom plate (b2) the right
     # Metal5 stack, which keeps Via4 and TopVia1 clear of the MIM.
-    place Cb 0 5.6 0 cap_cmim w 5.625 l 5.625
-    rect metal6 -4.3 2.985 -2.615 8.215
-    rect metal5 4.76 0.34 5.48 2.9
-    rect metal5 3.415 2.185 5.48 2.9
+    mim_place {0 1} Cb 0 $cap_y $high_cap
+    rect metal6 [expr {-4.3 - $shift}] [expr {$cap_y - $plate_y}] [expr {-$plate_x}] [expr {$cap_y + $plate_y}]
+    rect metal5 [expr {4.76 + $shift}] 0.34 [expr {5.48 + $shift}] 2.9
+    rect metal5 [expr {$cap_width / 2.0 - 0.1}] 2.185 [expr {5.48 + $shift}] 2.9
 
     # GATE BUSES
-    rect metal2 -4.97 3.25 4.97 3.55
-    rect metal2 -4.97 5.85 4.97 6.15
+    rect metal2 [expr {-4.97 - $shift}] 3.25 [expr {4.97 + $shift}] 3.55
+    rect metal2 [expr {-4.97 - $shift}] 5.85 [expr {4.97 + $shift}] 6.15
     rect metal2 0.8 3.3 1.2 5.55
     rect via2 0.9 5.3 1.1 5.5
     rect metal3 0.8 5.25 1.2 6.75
     rect via2 0.9 6.5 1.1 6.7
-    rect metal2 0.8 6.45 1.2 9.015
-    rect metal2 -1.2 6.0 -0.8 9.015
+    rect metal2 0.8 6.45 1.2 $top
+    rect metal2 -1.2 6.0 -0.8 $top
 
     # RESISTOR MARKERS
-    # Magic writes no EXTBlock over an rppd, and without it the extraction finds no resistor.
-    # The mask hint draws it over each body and its heads, 0.18 um beyond the poly.
-    set bodies {}
-    foreach x {-10.07 10.07} {
+    foreach x [list [expr {-10.07 - $shift}] [expr {10.07 + $shift}]] {
         foreach y {3.4 6.0} {
-            lappend bodies [expr {$x - 5.61}] [expr {$y - 0.43}] [expr {$x + 5.61}] [expr {$y + 0.43}]
+            extblock [expr {$x - 5.61}] [expr {$y - 0.43}] [expr {$x + 5.61}] [expr {$y + 0.43}]
         }
     }
-    foreach x {-21.19 21.19} {
-        lappend bodies [expr {$x - 0.43}] -13.21 [expr {$x + 0.43}] 8.01
+    foreach x [list [expr {-21.19 - $shift}] [expr {21.19 + $shift}]] {
+        extblock [expr {$x - 0.43}] -13.21 [expr {$x + 0.43}] 8.01
     }
-    foreach {x1 y1 x2 y2} $bodies { extblock $x1 $y1 $x2 $y2 }
 
     # SUBSTRATE TIE
-    rect metal1 -5.95 -7.07 5.95 -6.77
-    rect metal1 -0.3 -14.415 0.3 -6.77
+    rect metal1 [expr {-5.95 - $shift}] -7.07 [expr {5.95 + $shift}] -6.77
+    rect metal1 -0.3 $bottom 0.3 -6.77
 
     # PORTS
-    pin in metal6 -22.18 -3.0 -21.5 -2.2
-    pin out metal6 21.5 -3.0 22.18 -2.2
-    pin a1 metal6 -13.32 -14.415 -11.68 -13.9
-    pin a2 metal6 11.68 -14.415 13.32 -13.9
-    pin b1 metal6 -5.94 8.5 -4.3 9.015
-    pin b2 metal6 4.3 8.5 5.94 9.015
-    pin gnd1 metal5 -15.515 -14.415 -14.0 -13.9
-    pin gnd2 metal5 14.0 -14.415 15.515 -13.9
-    pin g metal2 -1.2 8.6 -0.8 9.015
-    pin g_n metal2 0.8 8.6 1.2 9.015
-    pin vss metal1 -0.3 -14.415 0.3 -13.9
-}
-
-# BANK90
-
-# Same rectangle with x measured outwards from the axis, on the side given by its sign.
-proc bank90_side {side layer x1 y1 x2 y2} {
-    rect $layer [expr {$side * $x1}] $y1 [expr {$side * $x2}] $y2
-}
-
-# Join the stripes of a switch turned by 90 degrees with two vertical Metal2 bands, 0.7 um
-# either side of its centre. Even stripes go to the band on the side of even_side.
-proc bank90_fingers {x y count even_side} {
-    set half [expr {0.255 * $count}]
-    foreach side [list $even_side [expr {-$even_side}]] parity {0 1} {
-        set middle [expr {$x + 0.7 * $side}]
-        rect metal2 [expr {$middle - 0.25}] [expr {$y - $half - 0.15}] [expr {$middle + 0.25}] [expr {$y + $half + 0.15}]
-        for {set k $parity} {$k <= $count} {incr k 2} {
-            set stripe [expr {$y - $half + 0.51 * $k}]
-            rect via1 [expr {$middle - 0.2}] [expr {$stripe - 0.1}] [expr {$middle + 0.2}] [expr {$stripe + 0.1}]
-        }
-    }
-}
-
-# Via stack from a vertical Metal2 band at x up to TopMetal1, 0.72 um wide and y1 to y2 high.
-proc bank90_riser {x y1 y2} {
-    rect via2 [expr {$x - 0.2}] [expr {$y1 + 0.05}] [expr {$x + 0.2}] [expr {$y2 - 0.05}]
-    foreach layer {metal3 metal4 metal5} {
-        rect $layer [expr {$x - 0.36}] $y1 [expr {$x + 0.36}] $y2
-    }
-    foreach via {via3 via4 via5} {
-        rect $via [expr {$x - 0.31}] [expr {$y1 + 0.05}] [expr {$x + 0.31}] [expr {$y2 - 0.05}]
-    }
-}
-
-# Side -1 draws in, tap_in and gnd1, and side 1 draws their mirror images out, tap_out and gnd2.
-proc bank90_half {side name} {
-    set shunt_x [expr {10.7 * $side}]
-
-    # SHUNT SWITCH
-    place shunt_$name $shunt_x 0 90 sg13_lv_nmos w 2.44 l 0.13 nf 24 guard 1 conn_gates 1 viasrc 0 viadrn 0
-    bank90_fingers $shunt_x 0 24 [expr {-$side}]
-
-    # PI CAPACITOR
-    place cpi_$name [expr {5.535 * $side}] 0 0 cap_cmim w 3.87 l 3.87
-
-    # GATE RESISTOR
-    place rgate_shunt_$name [expr {6.9 * $side}] -8.24 90 rppd w 0.5 l 10 bar 0
-
-    # TAP NODE
-    # The odd stripes, one fewer than the even ones, carry the tap to keep its junction small.
-    bank90_riser [expr {11.4 * $side}] -0.78 0.78
-    bank90_side $side metal6 10.77 -1.1 13.35 1.1
-
-    # GROUND NODE
-    bank90_side $side via2 9.8 -6.22 10.2 6.22
-    bank90_side $side metal3 9.75 -6.27 10.25 6.27
-    bank90_side $side metal4 9.75 -3.0 10.25 3.0
-    bank90_side $side via3 9.8 -2.95 10.2 2.95
-    bank90_side $side via4 9.8 -2.95 10.2 2.95
-    bank90_side $side metal5 3.0 -3.0 10.3 3.0
-    bank90_side $side metal5 9.0 -9.51 10.3 -3.0
-
-    # PI NODE
-    # The strap leaves the bypass band on Metal3 and rises beside the guard ring, so that only
-    # the Metal2 bands of in and out face each other across the switch.
-    bank90_side $side via2 0.5 -0.95 0.9 0.95
-    bank90_side $side metal3 0.45 -1.0 2.56 1.0
-    bank90_side $side metal4 1.84 -1.0 2.56 1.0
-    bank90_side $side metal5 1.84 -1.0 2.56 1.0
-    foreach via {via3 via4} {
-        bank90_side $side $via 1.89 -0.95 2.51 0.95
-    }
-    bank90_side $side via5 1.89 -0.73 2.51 0.73
-    bank90_side $side metal6 1.57 -1.1 4.0 1.1
-    bank90_side $side metal6 5.8 1.0 7.44 9.51
-
-    # SHUNT GATE
-    bank90_side $side metal2 12.04 -8.24 12.24 -6.0
-
-    # BODY TIES
-    bank90_side $side metal1 10.5 6.6 10.9 7.45
-    bank90_side $side metal1 10.5 -7.45 10.9 -6.6
-}
-
-proc draw_bank90 {} {
-    bank90_half -1 in
-    bank90_half 1 out
-
-    # BYPASS SWITCH
-    place bypass 0 0 90 sg13_lv_nmos w 2.3 l 0.13 nf 12 guard 1 conn_gates 1 viasrc 0 viadrn 0
-    bank90_fingers 0 0 12 -1
-
-    # BYPASS GATE
-    place rgate_bypass 0 8.24 90 rppd w 0.5 l 20 bar 0
-    rect metal2 -10.34 6.9 -10.14 8.24
-    rect metal2 -10.34 6.9 -1.27 7.1
-    rect metal2 -1.47 3.0 -1.27 7.1
-
-    # CONTROL FEED
-    rect metal2 10.14 6.9 10.34 8.24
-    rect metal2 8.5 6.9 10.34 7.1
-    rect metal2 8.5 -7.1 8.7 7.1
-    rect metal2 1.56 -7.1 8.7 -6.9
-    rect metal2 1.56 -8.24 1.76 -6.9
-    rect metal2 -1.76 -8.34 1.76 -8.14
-
-    # BODY TIES
-    rect metal1 -0.15 3.55 0.15 7.45
-    rect metal1 -0.15 -7.51 0.15 -3.55
-    rect metal1 -0.95 -7.51 0.95 -7.35
-
-    # RESISTOR MARKERS
-    # Magic writes no EXTBlock over an rppd, and without it the extraction finds no resistor.
-    # The mask hint draws it over each body and its heads, 0.18 um beyond the poly.
-    set bodies [list -10.61 7.81 10.61 8.67]
-    foreach x {-6.9 6.9} {
-        lappend bodies [expr {$x - 5.61}] -8.67 [expr {$x + 5.61}] -7.81
-    }
-    foreach {x1 y1 x2 y2} $bodies { extblock $x1 $y1 $x2 $y2 }
-
-    # PORTS
-    pin in metal6 -7.44 9.0 -5.8 9.51
-    pin out metal6 5.8 9.0 7.44 9.51
-    pin tap_in metal6 -13.35 -1.1 -12.85 1.1
-    pin tap_out metal6 12.85 -1.1 13.35 1.1
-    pin gnd1 metal5 -10.3 -9.51 -9.0 -9.0
-    pin gnd2 metal5 9.0 -9.51 10.3 -9.0
-    pin g metal2 -0.2 8.91 0.2 9.51
-    pin g_n metal2 -0.2 -9.51 0.2 -8.14
-    pin vss metal1 -3.3 -9.51 -2.7 -8.97
+    set outer [expr {22.18 + $shift}]
+    set column [expr {12.5 + $shift}]
+    set cap_edge [expr {$column + [lindex [mim_outline $low_cap] 0] / 2.0}]
+    pin in metal6 -$outer -3.0 [expr {-$outer + 0.68}] -2.2
+    pin out metal6 [expr {$outer - 0.68}] -3.0 $outer -2.2
+    pin a1 metal6 [expr {-$column - 0.82}] $bottom [expr {-$column + 0.82}] [expr {$bottom + 0.515}]
+    pin a2 metal6 [expr {$column - 0.82}] $bottom [expr {$column + 0.82}] [expr {$bottom + 0.515}]
+    pin b1 metal6 [expr {-5.94 - $shift}] [expr {$top - 0.515}] [expr {-4.3 - $shift}] $top
+    pin b2 metal6 [expr {4.3 + $shift}] [expr {$top - 0.515}] [expr {5.94 + $shift}] $top
+    pin gnd1 metal5 -$cap_edge $bottom [expr {-$cap_edge + 1.515}] [expr {$bottom + 0.515}]
+    pin gnd2 metal5 [expr {$cap_edge - 1.515}] $bottom $cap_edge [expr {$bottom + 0.515}]
+    pin g metal2 -1.2 [expr {$top - 0.415}] -0.8 $top
+    pin g_n metal2 0.8 [expr {$top - 0.415}] 1.2 $top
+    pin vss metal1 -0.3 $bottom 0.3 [expr {$bottom + 0.515}]
 }
 
 # DRAW AND WRITE
