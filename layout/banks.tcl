@@ -590,10 +590,12 @@ proc draw_bank90 {} {
     set switch [dict get $rows switch]
 
     # PLACEMENT
-    # The risers keep 0.6 um of Metal5 clear of the nodes.
+    # The risers keep 0.6 um of Metal5 clear of the nodes, and the bypass gate resistor, which
+    # lies across the bank, keeps 0.5 um clear of the gate resistor strips.
     set riser [expr {$finger / 2.0 + 1.2}]
-    set center [expr {$riser + 0.96 + [dict get $plan half]}]
-    set strip_gate [expr {-[dict get $plan half] - 1.49}]
+    set half [dict get $plan half]
+    set center [expr {max($riser + 0.96 + $half, $bypass_length / 2.0 + 1.17 - $half)}]
+    set strip_gate [expr {-$half - 1.49}]
     set strip_dc [expr {$strip_gate - 2.48}]
     set end [expr {$fingers * 0.255}]
     set bypass_v [expr {-1.0 - $end - 0.69}]
