@@ -86,9 +86,31 @@ generators for sg13_lv_nmos, rppd and cap_cmim. ``make layout`` writes their
 GDS into build/layout/, and ``make extract`` runs DRC, LVS in netgen, the
 capacitance extraction and the states bench on the extracted banks through
 ``signoff run signoff/core.toml``. signoff/islaps.toml simulates the same
-extracted banks. Each bank is mirror-symmetric where its schematic is, every
-ground return keeps its own port, and the switch bodies and resistor guard
-rings are tied to vss inside the bank.
+extracted banks.
+
+The script takes every device size from the instance lines of
+circuits/bankNN.sp: MIM sides, switch width and finger count, and resistor
+length. Placement follows from the sizes, so a new size in a schematic is a
+new layout after ``make layout``, and the two can't drift apart. The script
+stops on a missing instance, a MIM side off the 10 nm grid or under MIM.a and
+MIM.f, a finger width off the grid, and mirrored devices of different sizes.
+The sizes were moved by 30 percent both ways once, and DRC and LVS still
+passed.
+
+Each shunt node of bank45, bank22, bank11 and bank90 is a column that is
+symmetric about its own axis. From the top it holds the fixed MIM, the series
+MIM, the switch and the drain MIM, with the n port above it and the x port
+below it on TopMetal1. The fixed MIM returns to ground through a Metal5 leg on
+each side of the column. The DC return resistor stands on one side of the
+column and the gate resistor on the other. A mirrored node is drawn with the
+same numbers in a mirrored frame, its kit devices flipped, so the extracted
+capacitances of a mirrored pair agree within 0.02 fF. bank45's middle node
+sits on the bank's axis. In the small banks every switch source and MIM bottom
+plate returns through one Metal5 bar to gnd_rf, which leaves at the bottom
+centre. bank90 has a node on each side of its bypass, with the Pi capacitor as
+the series MIM, and each side returns through its own ground port. Its
+optional fixed and drain MIMs are drawn when the schematic holds them. The
+switch bodies and resistor guard rings are tied to vss inside every bank.
 
 .. list-table::
    :header-rows: 1
@@ -102,25 +124,26 @@ rings are tied to vss inside the bank.
      - 1039
      - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
    * - bank90
-     - 26.7 x 19.0
-     - 508
-     - in, out, g at the top; tap_in, tap_out at the sides; gnd1, gnd2, g_n, vss at the bottom
+     - 29.2 x 24.1
+     - 702
+     - in, out at the top; x_in, x_out, gnd1, gnd2 (outer corners), g, g_n, vss at the bottom
    * - bank45
-     - 50.9 x 15.2
-     - 771
-     - n, x and gnd ports at the top; g, g_n, vss at the bottom
+     - 51.8 x 23.1
+     - 1194
+     - n1 to n3 at the top; x1 to x3, gnd_rf, g, g_n, vss at the bottom
    * - bank22
-     - 36.3 x 14.8
-     - 535
-     - as bank45
+     - 34.8 x 23.1
+     - 803
+     - as bank45, with two nodes
    * - bank11
-     - 29.9 x 14.2
-     - 425
-     - as bank45
+     - 43.0 x 23.1
+     - 992
+     - as bank45, with two nodes
 
-The core takes 3279 um2, a tenth of the plan's 0.03 mm2. RF ports are on
-TopMetal1 and ground returns on Metal5. doc/core.png is drawn from the built
-GDS by layout/picture.py.
+The core takes 4730 um2, about a sixth of the plan's 0.03 mm2. RF ports are
+on TopMetal1 and ground returns on Metal5. In bank45, x2 and gnd_rf both
+leave at the bottom centre, on TopMetal1 and Metal5. doc/core.png is drawn
+from the built GDS by layout/picture.py.
 
 .. image:: core.png
 
@@ -130,7 +153,10 @@ interleaved Metal1 stripes couple drain to source: about 10 fF across each
 57.6 um switch of bank180, 10 fF from tap to ground in each shunt switch of
 bank90, and 4 to 6 fF from drain to ground in the small banks (x nodes of 5.8
 to 9.4 fF in all). Every coil was retuned on the extracted banks, and the Pi
-capacitors of bank90 were cut from 38 to 25 fF.
+capacitors of bank90 were cut from 38 to 25 fF. The banks drawn to the present
+schematics carry 3.0 to 3.1 fF of wiring on each n node and 14.4 to 19.2 fF
+on each x node. Most of the latter is drain to ground inside the switch, 0.22
+to 0.24 fF per um of its width.
 
 Wire inductance
 ~~~~~~~~~~~~~~~
@@ -438,8 +464,8 @@ caught when that row fails.
    * - Patch
      - Slip
      - Caught by
-   * - bank11_finger
-     - bank11 drawn with 5 switch fingers instead of 6
+   * - shunt_finger
+     - every shunt switch drawn with one finger fewer than its schematic
      - LVS in signoff/core.toml
    * - stage45_coil
      - the middle drain coil of stage45 entered as 23.95 pH for 239.5 pH

@@ -159,6 +159,23 @@ Rule violations on the first builds
   that is an odd number of grid steps wide. A gate lead landing between two
   tabs of the gate bar left a Metal2 notch (M2.b).
 
+Unused resistor pad under M2.d
+  The lower pad of each DC return resistor ties to its guard ring on Metal1
+  and takes no via, so it had no patch and broke M2.d in every bank. Every
+  pad gets its patch now, used or not.
+
+Bypass gate resistor in the gate strips
+  The resize test with every size 30 percent smaller made bank90's nodes so
+  narrow that its bypass gate resistor, which lies across the bank, ran into
+  the gate resistor strips (Act.b, Cnt.b, M1.b). The nodes now move apart
+  until the resistor keeps 0.5 um from the strips.
+
+Stale GDS after a script error
+  Magic waits at its prompt after a Tcl error and exits with 0 once its input
+  closes, so ``make layout`` passed on the GDS of the previous build when the
+  script stopped on a schematic with a missing instance. The rule now removes
+  the old GDS first and fails on an ``Error`` line in the log.
+
 Steps moved by the extraction
   The extracted banks carry far more than the 2 to 3 fF a node that the
   schematics estimated, mostly inside the switch cells: 10 fF from tap to

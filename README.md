@@ -86,7 +86,8 @@ interact.
 supply, temperature and passives that the locked corners don't hold, from
 crossings/islaps.toml. CI does not run it.
 
-`make layout` draws the five banks with layout/banks.tcl into build/layout/.
+`make layout` draws the five banks with layout/banks.tcl into build/layout/,
+taking every device size from circuits/bankNN.sp.
 `make layout extract` then runs DRC, LVS, the extraction and the states bench
 on the extracted banks through `signoff run signoff/core.toml`.
 
