@@ -64,7 +64,6 @@ proc schematic_length {name sizes key} {
     schematic_fail "$name has $key=$text, which is no length"
 }
 
-# A length on the 10 nm grid, or a failure naming the instance.
 proc schematic_grid {name key value} {
     set steps [expr {round($value * 100.0)}]
     if {abs($value * 100.0 - $steps) > 1e-6} { schematic_fail "$name has $key=${value}u, off the 10 nm grid" }
@@ -83,7 +82,7 @@ proc mim_size {name} {
     return $side
 }
 
-# An optional MIM: its sides, or nothing when the netlist has no such instance.
+# An optional MIM has no sides when the netlist lacks it.
 proc mim_optional {name} {
     if {![dict exists $::schematic devices $name]} { return {} }
     return [mim_size $name]
@@ -109,8 +108,7 @@ proc resistor_length {name} {
     return [schematic_grid $name l [schematic_length $name $sizes l]]
 }
 
-# Sizes of a device that has a mirror image, read with the given reader. Both must be alike, or
-# the two halves of the bank would differ.
+# Mirrored devices must be drawn alike, or the two halves of the bank would differ.
 proc schematic_mirror {reader first second} {
     set size [$reader $first]
     if {[$reader $second] ne $size} { schematic_fail "$second is no mirror image of $first" }
@@ -195,7 +193,7 @@ proc fplace {frame name u v turn device args} {
 
 # KIT DEVICES
 
-# Bottom plate outline: 0.6 um of Metal5 round the MIM.
+# The Metal5 bottom plate reaches 0.6 um beyond the MIM.
 proc mim_outline {size} {
     lassign $size w l
     return [list [expr {$w + 1.2}] [expr {$l + 1.2}]]
@@ -376,8 +374,8 @@ proc shunt_node {frame node rows names} {
     return $plan
 }
 
-# Gate lead from the north gate bar of a switch: along the bar on Metal2 past the ring, then on
-# Metal3 to the resistor strip at u = strip and up to its upper pad.
+# Gate lead from the north gate bar of a switch, along the bar on Metal2 past the ring and on
+# Metal3 to the upper pad of the resistor strip at u = strip.
 proc shunt_gate {frame v finger fingers strip} {
     set sign [expr {$strip > 0 ? 1 : -1}]
     set end [expr {$fingers * 0.255}]
@@ -401,7 +399,7 @@ proc shunt_body {frame v fingers strips} {
     }
 }
 
-# DC return resistor in the strip at u = strip: its upper pad rises to the node's TopMetal1, which
+# DC return resistor in the strip at u = strip. Its upper pad rises to the node's TopMetal1, which
 # runs along the top edge from the column, and its lower pad ties to its guard ring. That pad
 # alone is 0.133 um2 of Metal2, under M2.d, so it gets a patch.
 proc shunt_return {frame name strip length} {
@@ -416,7 +414,7 @@ proc shunt_return {frame name strip length} {
     return $resistor
 }
 
-# Bottom rows of a bank at v: the vss bus on Metal1 and above it the g bus on Metal3.
+# Bottom rows of a bank, the vss bus on Metal1 and the g bus on Metal3 above it.
 proc bus_vss {x1 x2 v} {
     rect m1 $x1 $v $x2 [expr {$v + 0.5}]
 }
@@ -679,8 +677,8 @@ proc draw_bank90 {} {
 
 # BANK180
 # The switches and resistors are drawn for the sizes of the schematic below, which the script
-# checks. The MIMs follow the schematic: a larger XCb moves both halves outwards by shift, and the
-# XCa grow downwards from under the low-pass switches.
+# checks. The MIMs follow the schematic. A larger XCb moves both halves outwards by shift, and
+# the XCa grow downwards from under the low-pass switches.
 
 # Join the 24 fingers of a switch centred at (x, y) with two narrow Metal2 bands, one on
 # the even stripes (drain) and one on the odd stripes (source). The kit's Metal2 stripes
