@@ -4,7 +4,7 @@
 
 * BYPASS
 * On in the reference state, across the stage.
-Xbypass in gate_bypass out vss sg13_lv_nmos w=37.5u l=0.13u ng=15 $ 17 ohm on, an odd count gives in and out eight stripes each
+Xbypass in gate_bypass out vss sg13_lv_nmos w=37.5u l=0.13u ng=15 $ 17 ohm on, the count stays odd so that in and out get as many stripes
 Xrgate_bypass g_n gate_bypass vss rppd w=0.5u l=15u $ 7.7 kohm, gate time constant about 0.5 ns
 
 * PI CAPACITORS

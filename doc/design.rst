@@ -93,7 +93,9 @@ circuits/bankNN.sp: MIM sides, switch width and finger count, and resistor
 length. Placement follows from the sizes, so a new size in a schematic is a
 new layout after ``make layout``, and the two can't drift apart. The script
 stops on a missing instance, a MIM side off the 10 nm grid or under MIM.a and
-MIM.f, a finger width off the grid, and mirrored devices of different sizes.
+MIM.f, a finger width off the grid, mirrored devices of different sizes, and
+an even finger count for bank90's bypass, which would give in one stripe more
+than out.
 The sizes were moved by 30 percent both ways once, and DRC and LVS still
 passed.
 

@@ -581,6 +581,10 @@ proc draw_bank90 {} {
     set gate [schematic_mirror resistor_length Xrgate_shunt_in Xrgate_shunt_out]
     set return [schematic_mirror resistor_length XRdc_in XRdc_out]
     lassign [switch_size Xbypass] finger fingers
+    if {$fingers % 2 == 0} {
+        # With an even count one band takes a stripe more, and in and out differed by 0.6 fF.
+        schematic_fail "Xbypass has ng=$fingers, but only an odd count gives in and out as many stripes"
+    }
     set bypass_length [resistor_length Xrgate_bypass]
     lassign $node fixed series drain shunt_finger shunt_fingers
     set rows [shunt_rows [list $node]]
