@@ -541,142 +541,201 @@ proc draw_bank11 {} {
 }
 
 # BANK90
-# A shunt node on each side of the bypass, drawn as in the small banks, with the Pi capacitor as
-# its series MIM. Both resistor strips stand on the outer side of the node.
+# The bypass lies on the axis with a Pi capacitor on each side, and each shunt switch stands further
+# out. Both switches are turned by 90 degrees, so that their stripes run across the bank and two
+# vertical Metal2 bands join them. The tap leaves on TopMetal1 at the outer side, and each ground
+# returns through Metal5 to its outer corner.
 
-# Join the stripes of a switch turned by 90 degrees with two vertical Metal2 bands, 0.7 um
-# either side of its centre. Even stripes go to the band on the side of even_side.
-proc bank90_fingers {x y count even_side} {
-    set half [expr {0.255 * $count}]
-    foreach side [list $even_side [expr {-$even_side}]] parity {0 1} {
-        set middle [expr {$x + 0.7 * $side}]
-        rect m2 [expr {$middle - 0.25}] [expr {$y - $half - 0.15}] [expr {$middle + 0.25}] [expr {$y + $half + 0.15}]
-        for {set k $parity} {$k <= $count} {incr k 2} {
-            set stripe [expr {$y - $half + 0.51 * $k}]
-            rect via1 [expr {$middle - 0.2}] [expr {$stripe - 0.1}] [expr {$middle + 0.2}] [expr {$stripe + 0.1}]
+# Offset of the two bands from the centre of a switch turned by 90 degrees. They keep M2.b from
+# each other and from the gate bars, which the generator draws 0.075 um beyond the stripes.
+proc bank90_band {finger} {
+    return [expr {min(0.7, $finger / 2.0 - 0.385)}]
+}
+
+# Stripe k of a switch centred at (u, v) sits at (k - nf/2) * 0.51 um from its centre. Even stripes
+# go to the inner band and odd stripes to the outer one.
+proc bank90_bands {frame u v finger fingers} {
+    set band [bank90_band $finger]
+    set half [expr {0.255 * $fingers}]
+    foreach sign {-1 1} parity {0 1} {
+        set middle [expr {$u + $sign * $band}]
+        frect $frame m2 [expr {$middle - 0.25}] [expr {$v - $half - 0.15}] [expr {$middle + 0.25}] [expr {$v + $half + 0.15}]
+        for {set k $parity} {$k <= $fingers} {incr k 2} {
+            set stripe [expr {$v - $half + 0.51 * $k}]
+            frect $frame via1 [expr {$middle - 0.2}] [expr {$stripe - 0.1}] [expr {$middle + 0.2}] [expr {$stripe + 0.1}]
         }
     }
 }
 
-# Each band leaves on Metal3 at mid-height and rises beside the guard ring to Metal5, which climbs
-# to the node's TopMetal1 at the top edge. Only the Metal2 bands of in and out then face each other
-# across the switch, and the risers meet on Metal5, whose sides couple a third as much as TopMetal1's.
-proc bank90_riser {frame riser v} {
-    frect $frame via2 0.5 [expr {$v - 0.95}] 0.9 [expr {$v + 0.95}]
-    frect $frame m3 0.45 [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
+# A band at u = band leaves on Metal3 at v and rises at u = riser to TopMetal1.
+proc bank90_riser {frame band riser v} {
+    frect $frame via2 [expr {$band - 0.2}] [expr {$v - 0.95}] [expr {$band + 0.2}] [expr {$v + 0.95}]
+    frect $frame m3 [expr {min($band - 0.25, $riser - 0.36)}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
+    foreach layer {m4 m5} {
+        frect $frame $layer [expr {$riser - 0.36}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
+    }
     foreach via {via3 via4} {
         frect $frame $via [expr {$riser - 0.31}] [expr {$v - 0.95}] [expr {$riser + 0.31}] [expr {$v + 0.95}]
     }
-    frect $frame m4 [expr {$riser - 0.36}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$v + 1.0}]
-    frect $frame m5 [expr {$riser - 0.36}] [expr {$v - 1.0}] [expr {$riser + 0.36}] [expr {$::pad_top + 0.31}]
-    frect $frame via5 [expr {$riser - 0.31}] [expr {$::pad_top - 0.31}] [expr {$riser + 0.31}] [expr {$::pad_top + 0.31}]
+    frect $frame via5 [expr {$riser - 0.31}] [expr {$v - 0.31}] [expr {$riser + 0.31}] [expr {$v + 0.31}]
+}
+
+# Band at u = band, strapped up to Metal4 over its whole length.
+proc bank90_strap {frame band v1 v2} {
+    foreach layer {m3 m4} {
+        frect $frame $layer [expr {$band - 0.25}] $v1 [expr {$band + 0.25}] $v2
+    }
+    foreach via {via2 via3 via4} {
+        frect $frame $via [expr {$band - 0.2}] [expr {$v1 + 0.05}] [expr {$band + 0.2}] [expr {$v2 - 0.05}]
+    }
 }
 
 proc draw_bank90 {} {
     schematic_read bank90
 
     # SIZES
-    set node [list [schematic_mirror mim_optional Xcf_in Xcf_out] [schematic_mirror mim_size Xcpi_in Xcpi_out] \
-        [schematic_mirror mim_optional Xcx_in Xcx_out] {*}[schematic_mirror switch_size Xshunt_in Xshunt_out]]
-    set gate [schematic_mirror resistor_length Xrgate_shunt_in Xrgate_shunt_out]
-    set return [schematic_mirror resistor_length XRdc_in XRdc_out]
     lassign [switch_size Xbypass] finger fingers
     if {$fingers % 2 == 0} {
         # With an even count one band takes a stripe more, and in and out differed by 0.6 fF.
         schematic_fail "Xbypass has ng=$fingers, but only an odd count gives in and out as many stripes"
     }
-    set bypass_length [resistor_length Xrgate_bypass]
-    lassign $node fixed series drain shunt_finger shunt_fingers
-    set rows [shunt_rows [list $node]]
-    set plan [shunt_plan $node $rows]
-    set switch [dict get $rows switch]
-
-    # PLACEMENT
-    # The risers keep 0.6 um of Metal5 clear of the nodes, and the bypass gate resistor, which
-    # lies across the bank, keeps 0.5 um clear of the gate resistor strips.
-    set riser [expr {$finger / 2.0 + 1.2}]
-    set half [dict get $plan half]
-    set center [expr {max($riser + 0.96 + $half, $bypass_length / 2.0 + 1.17 - $half)}]
-    set strip_gate [expr {-$half - 1.49}]
-    set strip_dc [expr {$strip_gate - 2.48}]
-    set end [expr {$fingers * 0.255}]
-    set bypass_v [expr {-1.0 - $end - 0.69}]
-
-    # NODES AND STRIPS
-    set bottom 0.0
-    foreach side {in out} sign {-1 1} {
-        set frame [list [expr {$sign * $center}] [expr {-$sign}]]
-        shunt_node $frame $node $rows [list cf_$side cpi_$side shunt_$side cx_$side]
-        set dc [shunt_return $frame Rdc_$side $strip_dc $return]
-        set resistor [resistor_place $frame rgate_shunt_$side $strip_gate $::pad_top $gate]
-        shunt_gate $frame $switch $shunt_finger $shunt_fingers $strip_gate
-        shunt_body $frame $switch $shunt_fingers [list $strip_gate $strip_dc]
-        frect $frame m6 -0.82 -1.8 [expr {$center - $riser + 0.82}] 0
-        dict set pads $side [dict get $resistor pad]
-        dict set rings $side [list [fx $frame $strip_dc] [dict get $dc ring] [fx $frame $strip_gate] [dict get $resistor ring]]
-        set bottom [expr {min($bottom, [dict get $plan bottom], [dict get $dc cell], [dict get $resistor cell])}]
+    lassign [schematic_mirror switch_size Xshunt_in Xshunt_out] shunt_finger shunt_fingers
+    foreach name {Xbypass Xshunt_in} width [list $finger $shunt_finger] {
+        if {$width < 1.5} { schematic_fail "$name has fingers of ${width}u, too narrow for two bands (1.5u at least)" }
     }
+    set pi [schematic_mirror mim_size Xcpi_in Xcpi_out]
+    set tap [schematic_mirror mim_optional Xct_in Xct_out]
+    set bypass_length [resistor_length Xrgate_bypass]
+    set gate_length [schematic_mirror resistor_length Xrgate_shunt_in Xrgate_shunt_out]
+
+    # COLUMNS
+    # u runs outwards from the axis. The Pi capacitor keeps 0.6 um of Metal5 clear of the riser, and
+    # the shunt switch starts at the outer edge of the Pi capacitor's bottom plate. The tap rises
+    # far enough out for its TopMetal1 to keep 0.3 um clear of the ground band's Metal5, and the
+    # tap MIM stands beside it, outside the switch.
+    set band [bank90_band $finger]
+    set riser [expr {$finger / 2.0 + 1.2}]
+    lassign [mim_outline $pi] pi_width pi_height
+    set pi_u [expr {$riser + 0.96 + $pi_width / 2.0}]
+    set pi_edge [expr {$pi_u + $pi_width / 2.0}]
+    set shunt_u [expr {$pi_edge + $shunt_finger / 2.0 + 0.77}]
+    set shunt_band [bank90_band $shunt_finger]
+    set ground_u [expr {$shunt_u - $shunt_band}]
+    set drain_u [expr {$shunt_u + $shunt_band}]
+    set tap_u [expr {max($drain_u, $ground_u + 1.37)}]
+    set edge [expr {max($shunt_u + $shunt_finger / 2.0 + 0.77, $tap_u + 0.82)}]
+    if {$tap ne {}} {
+        lassign [mim_outline $tap] tap_width tap_height
+        set tap_mim [expr {$tap_u + 0.57 + $tap_width / 2.0}]
+        set edge [expr {max($edge, $tap_mim + $tap_width / 2.0)}]
+    }
+
+    # ROWS
+    # The bypass and the Pi capacitors share one row under the top edge. The shunt gate resistor
+    # stands under the Pi capacitor and the bypass gate resistor under the bypass.
+    set end [expr {$fingers * 0.255}]
+    set shunt_end [expr {$shunt_fingers * 0.255}]
+    set row [expr {-max(0.6 + $end + 0.69, 0.6 + $pi_height / 2.0)}]
+    set shunt_v [expr {-0.6 - $shunt_end - 0.69}]
+    set shunt_low [expr {$shunt_v - $shunt_end - 0.69}]
+
+    # The shunt gate lead meets the gate bar on one of its tabs, which sit between the stripes,
+    # because a lead between two tabs leaves a notch (M2.b).
+    set gate_pad [expr {$row - $pi_height / 2.0 - 0.3 - 0.83}]
+    set tab [expr {floor(($gate_pad - $shunt_v + $shunt_end) / 0.51 - 0.5)}]
+    if {$tab >= 0} { set gate_pad [expr {$shunt_v - $shunt_end + 0.51 * ($tab + 0.5)}] }
+    set bypass_pad [expr {$row - $end - 0.69 - 0.5 - 0.83}]
+    set foot [expr {$shunt_low - 0.3}]
+    set bottom [expr {min($foot - 0.5, $gate_pad - $gate_length - 1.41, $bypass_pad - $bypass_length - 1.41) - 1.6}]
 
     # BYPASS
-    place bypass 0 $bypass_v 90 sg13_lv_nmos w $finger l 0.13 nf $fingers guard 1 conn_gates 1 viasrc 0 viadrn 0
-    bank90_fingers 0 $bypass_v $fingers -1
-    bank90_riser {0 -1} $riser $bypass_v
-    bank90_riser {0 1} $riser $bypass_v
+    place bypass 0 $row 90 sg13_lv_nmos w $finger l 0.13 nf $fingers guard 1 conn_gates 1 viasrc 0 viadrn 0
+    bank90_bands {0 1} 0 $row $finger $fingers
 
     # BYPASS GATE
-    # The resistor lies under the bypass and below the nodes' lowest device. The gate lead leaves
-    # the gate bar on the in side and runs over the resistor body to its pad.
-    set low [expr {$drain ne {} ? [dict get $plan bottom] : [dict get $rows ring]}]
-    set row [expr {min($bypass_v - $end - 0.69, $low) - 1.49}]
-    place rgate_bypass 0 $row 90 rppd w 0.5 l $bypass_length bar 0
-    extblock [expr {-$bypass_length / 2.0 - 0.61}] [expr {$row - 0.43}] [expr {$bypass_length / 2.0 + 0.61}] [expr {$row + 0.43}]
-    set pad [expr {$bypass_length / 2.0 + 0.24}]
+    # Both gate bars drop below the bands and meet on the axis, where the resistor hangs.
     set bar [expr {$finger / 2.0 + 0.22}]
-    rect m2 [expr {-$bar - 0.1}] [expr {$row - 0.15}] [expr {-$bar + 0.1}] [expr {$bypass_v - $end + 0.1}]
-    rect m2 -$pad [expr {$row - 0.15}] [expr {-$bar + 0.1}] [expr {$row + 0.15}]
-    rect m1 -0.15 [expr {$row + 0.8}] 0.15 [expr {$bypass_v - $end - 0.5}]
-    set bottom [expr {min($bottom, $row - 0.99) - 1.6}]
-
-    # NODE X
+    set lead [expr {$row - $end - 0.5}]
     foreach sign {-1 1} {
-        rect m6 [expr {$sign * $center - 0.82}] $bottom [expr {$sign * $center + 0.82}] [expr {[dict get $plan via] + 0.82}]
+        rect m2 [expr {$sign * $bar - 0.1}] [expr {$lead - 0.1}] [expr {$sign * $bar + 0.1}] [expr {$row - $end + 0.1}]
     }
+    rect m2 [expr {-$bar - 0.1}] [expr {$lead - 0.1}] [expr {$bar + 0.1}] [expr {$lead + 0.1}]
+    set axis [resistor_place {0 1} rgate_bypass 0 $bypass_pad $bypass_length]
+    rect m2 -0.15 $bypass_pad 0.15 $lead
+    rect m1 -0.15 [expr {$bypass_pad + 0.73}] 0.15 [expr {$row - $end - 0.5}]
 
-    # GROUND RETURNS
-    # Each side returns through its own Metal5 bar and drops to its port at the outer corner.
-    set outer [expr {$center - $strip_dc + 0.99}]
-    foreach sign {-1 1} {
-        rect m5 [expr {$sign * ($center - [dict get $plan ground])}] [dict get $rows ground_bottom] \
-            [expr {$sign * $outer}] [dict get $rows ground_top]
-        rect m5 [expr {$sign * ($outer - 1.5)}] $bottom [expr {$sign * $outer}] [dict get $rows ground_top]
+    # HALVES
+    foreach side {in out} sign {-1 1} {
+        set frame [list 0 $sign]
+
+        # PI NODE
+        bank90_riser $frame $band $riser $row
+        mim_place $frame cpi_$side $pi_u $row $pi
+        frect $frame m6 [expr {$riser - 0.82}] [expr {$row - 0.82}] $pi_u [expr {$row + 0.82}]
+        frect $frame m6 [expr {$pi_u - 0.82}] $row [expr {$pi_u + 0.82}] 0
+
+        # SHUNT SWITCH
+        fplace $frame shunt_$side $shunt_u $shunt_v 90 sg13_lv_nmos w $shunt_finger l 0.13 nf $shunt_fingers \
+            guard 1 conn_gates 1 viasrc 0 viadrn 0
+        bank90_bands $frame $shunt_u $shunt_v $shunt_finger $shunt_fingers
+
+        # TAP NODE
+        # The odd stripes, never more than the even ones, carry the tap to keep its junction small.
+        # The band rises to TopMetal1 only at mid-height, so that no upper metal of the tap runs
+        # beside the ground strap. The tap MIM sits on the TopMetal1 of the tap port, because a lead
+        # down to a MIM under the switch added 1.2 fF to the tap.
+        bank90_riser $frame $drain_u $tap_u $shunt_v
+        frect $frame m6 [expr {$tap_u - 0.82}] [expr {$shunt_v - 0.82}] $edge [expr {$shunt_v + 0.82}]
+        if {$tap ne {}} {
+            mim_place $frame ct_$side $tap_mim $shunt_v $tap
+            frect $frame m5 [expr {$edge - 0.6}] $foot $edge $shunt_v
+        }
+
+        # GROUND NODE
+        # The ground band is strapped over its whole length. Its Metal5 widens inwards over the
+        # gate bar to the Pi capacitor's bottom plate and runs down to a foot under the switch,
+        # which reaches the outer corner.
+        set strap_top [expr {$shunt_v + $shunt_end + 0.15}]
+        bank90_strap $frame $ground_u [expr {$shunt_v - $shunt_end - 0.15}] $strap_top
+        frect $frame m5 [expr {$pi_edge - 0.1}] $foot [expr {$ground_u + 0.25}] \
+            [expr {max($strap_top, $row + $pi_height / 2.0)}]
+        frect $frame m5 [expr {$pi_edge - 0.1}] $bottom $edge $foot
+
+        # SHUNT GATE
+        set resistor [resistor_place $frame rgate_shunt_$side $pi_u $gate_pad $gate_length]
+        set gate_bar [expr {$shunt_u - $shunt_finger / 2.0 - 0.22}]
+        frect $frame m2 [expr {$pi_u - 0.18}] [expr {$gate_pad - 0.1}] [expr {$gate_bar + 0.1}] [expr {$gate_pad + 0.1}]
+        if {$gate_pad - 0.1 < $shunt_v - $shunt_end} {
+            frect $frame m2 [expr {$gate_bar - 0.1}] [expr {$gate_pad - 0.1}] [expr {$gate_bar + 0.1}] [expr {$shunt_v - $shunt_end + 0.1}]
+        }
+        dict set pads $side [dict get $resistor pad]
+        dict set rings $side [dict get $resistor ring]
     }
 
     # CONTROL AND SUPPLY ROWS
-    bus_vss -$outer $outer $bottom
-    dict for {side ring} $rings {
-        lassign $ring x1 v1 x2 v2
-        bus_tie $x1 $v1 $bottom
-        bus_tie $x2 $v2 $bottom
+    bus_vss -$edge $edge $bottom
+    bus_tie 0 [dict get $axis ring] $bottom
+    foreach side {in out} sign {-1 1} {
+        bus_tie [expr {$sign * $pi_u}] [dict get $rings $side] $bottom
+        bus_tie [expr {$sign * $shunt_u}] [expr {$shunt_low + 0.1}] $bottom
+        bus_gate [expr {$sign * $pi_u}] [dict get $pads $side] $bottom
     }
-    bus_tie 0 [expr {$row - 0.89}] $bottom
-    set gate_x [expr {$center - $strip_gate}]
-    rect m3 -$gate_x [expr {$bottom + 0.8}] $gate_x [expr {$bottom + 1.1}]
-    bus_gate -$gate_x [dict get $pads in] $bottom
-    bus_gate $gate_x [dict get $pads out] $bottom
-    rect m2 [expr {$pad - 0.15}] $bottom [expr {$pad + 0.15}] $row
-    rect m2 [expr {-$pad - 0.15}] $bottom [expr {-$pad + 0.15}] [expr {$bottom + 0.95}]
-    stack -$pad [expr {$bottom + 0.95}] {m2 via2 m3}
+    rect m3 -$pi_u [expr {$bottom + 0.8}] $pi_u [expr {$bottom + 1.1}]
+    bus_gate 0 [dict get $axis pad] $bottom
+    rect m2 -0.15 $bottom 0.15 [expr {$bottom + 0.95}]
+    rect m2 1.35 $bottom 1.65 [expr {$bottom + 0.6}]
 
     # PORTS
-    pin in m6 [expr {-$center - 0.82}] -0.3 [expr {-$center + 0.82}] 0
-    pin out m6 [expr {$center - 0.82}] -0.3 [expr {$center + 0.82}] 0
-    pin x_in m6 [expr {-$center - 0.82}] $bottom [expr {-$center + 0.82}] [expr {$bottom + 0.3}]
-    pin x_out m6 [expr {$center - 0.82}] $bottom [expr {$center + 0.82}] [expr {$bottom + 0.3}]
-    pin gnd1 m5 -$outer $bottom [expr {-$outer + 1.5}] [expr {$bottom + 0.3}]
-    pin gnd2 m5 [expr {$outer - 1.5}] $bottom $outer [expr {$bottom + 0.3}]
-    pin g m2 [expr {-$pad - 0.15}] $bottom [expr {-$pad + 0.15}] [expr {$bottom + 0.3}]
-    pin g_n m2 [expr {$pad - 0.15}] $bottom [expr {$pad + 0.15}] [expr {$bottom + 0.3}]
-    pin vss m1 -0.3 $bottom 0.3 [expr {$bottom + 0.3}]
+    foreach side {in out} sign {-1 1} {
+        set frame [list 0 $sign]
+        fpin $frame $side m6 [expr {$pi_u - 0.82}] -0.3 [expr {$pi_u + 0.82}] 0
+        fpin $frame tap_$side m6 [expr {$edge - 0.5}] [expr {$shunt_v - 0.82}] $edge [expr {$shunt_v + 0.82}]
+    }
+    pin gnd1 m5 -$edge $bottom [expr {-$edge + 1.5}] [expr {$bottom + 0.3}]
+    pin gnd2 m5 [expr {$edge - 1.5}] $bottom $edge [expr {$bottom + 0.3}]
+    pin g m2 1.35 $bottom 1.65 [expr {$bottom + 0.3}]
+    pin g_n m2 -0.15 $bottom 0.15 [expr {$bottom + 0.3}]
+    pin vss m1 -1.8 $bottom -1.2 [expr {$bottom + 0.3}]
 }
 
 # BANK180
