@@ -93,13 +93,15 @@ circuits/bankNN.sp: MIM sides, switch width and finger count, and resistor
 length. Placement follows from the sizes, so a new size in a schematic is a
 new layout after ``make layout``, and the two can't drift apart. The script
 stops on a missing instance, a MIM side off the 10 nm grid or under MIM.a and
-MIM.f, a finger width off the grid, mirrored devices of different sizes, and
-an even finger count for bank90's bypass, which would give in one stripe more
-than out.
+MIM.f, a finger width off the grid, mirrored devices of different sizes, an
+even finger count for bank90's bypass, which would give in one stripe more
+than out, and a bank90 finger under 1.5 um, too short for its two bands.
 The sizes were moved by 30 percent both ways once, and DRC and LVS still
-passed.
+passed. bank90 was moved the same way when it was redrawn, with odd and even
+shunt finger counts and with and without its tap MIMs. The tap MIMs went no
+lower than 1.15 um, the smallest square side that MIM.a and MIM.f allow.
 
-Each shunt node of bank45, bank22, bank11 and bank90 is a column that is
+Each shunt node of bank45, bank22 and bank11 is a column that is
 symmetric about its own axis. From the top it holds the fixed MIM, the series
 MIM, the switch and the drain MIM, with the n port above it and the x port
 below it on TopMetal1. The fixed MIM returns to ground through a Metal5 leg on
@@ -109,10 +111,24 @@ same numbers in a mirrored frame, its kit devices flipped, so the extracted
 capacitances of a mirrored pair agree within 0.02 fF. bank45's middle node
 sits on the bank's axis. In the small banks every switch source and MIM bottom
 plate returns through one Metal5 bar to gnd_rf, which leaves at the bottom
-centre. bank90 has a node on each side of its bypass, with the Pi capacitor as
-the series MIM, and each side returns through its own ground port. Its
-optional fixed and drain MIMs are drawn when the schematic holds them. The
-switch bodies and resistor guard rings are tied to vss inside every bank.
+centre.
+
+bank90 has its bypass on the axis and a Pi capacitor on each side of it under
+the top edge, where in and out leave on TopMetal1. Each shunt switch stands
+outside its Pi capacitor. Both switches are turned by 90 degrees, so their
+stripes run across the bank and two vertical Metal2 bands join them, the
+ground band inside and the tap band outside. The ground band is strapped to
+Metal5 over its whole length. That Metal5 joins the Pi capacitor's bottom
+plate and runs down to a foot under the switch, which reaches gnd1 or gnd2 at
+the outer corner. The tap band rises to TopMetal1 only at mid-height, where
+the tap leaves at the side, and the tap MIM sits beside that riser when the
+schematic holds it. The tap takes the odd stripes, never more than the even
+ones. The bypass gate resistor hangs under the bypass on the axis, and each
+shunt gate resistor under its Pi capacitor. The two halves are drawn with the
+same numbers in mirrored frames, so in and out extract within 0.02 fF of each
+other, and tap_in and tap_out, gnd1 and gnd2 alike.
+
+The switch bodies and resistor guard rings are tied to vss inside every bank.
 
 .. list-table::
    :header-rows: 1
@@ -126,9 +142,9 @@ switch bodies and resistor guard rings are tied to vss inside every bank.
      - 1039
      - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
    * - bank90
-     - 29.2 x 24.1
-     - 702
-     - in, out at the top; x_in, x_out, gnd1, gnd2 (outer corners), g, g_n, vss at the bottom
+     - 27.3 x 29.9
+     - 815
+     - in, out at the top; tap_in, tap_out at the sides; gnd1, gnd2 (outer corners), g, g_n, vss at the bottom
    * - bank45
      - 51.8 x 23.1
      - 1194
@@ -142,7 +158,7 @@ switch bodies and resistor guard rings are tied to vss inside every bank.
      - 992
      - as bank45, with two nodes
 
-The core takes 4730 um2, about a sixth of the plan's 0.03 mm2. RF ports are
+The core takes 4843 um2, about a sixth of the plan's 0.03 mm2. RF ports are
 on TopMetal1 and ground returns on Metal5. In bank45, x2 and gnd_rf both
 leave at the bottom centre, on TopMetal1 and Metal5. doc/core.png is drawn
 from the built GDS by layout/picture.py.
@@ -158,7 +174,11 @@ to 9.4 fF in all). Every coil was retuned on the extracted banks, and the Pi
 capacitors of bank90 were cut from 38 to 25 fF. The banks drawn to the present
 schematics carry 3.0 to 3.1 fF of wiring on each n node and 14.4 to 19.2 fF
 on each x node. Most of the latter is drain to ground inside the switch, 0.22
-to 0.24 fF per um of its width.
+to 0.24 fF per um of its width. The redrawn bank90 carries 6.5 fF on in and
+out, 3.2 fF of it across the off bypass, and 26.1 fF on each tap, 19.4 fF to
+ground and 6.3 fF to the gate. The 110 um shunt switch with its two bands
+accounts for 23.9 fF of the tap, and the riser, the tap's TopMetal1, the MIM
+and the ground strap for the rest.
 
 Wire inductance
 ~~~~~~~~~~~~~~~

@@ -170,6 +170,20 @@ Bypass gate resistor in the gate strips
   the gate resistor strips (Act.b, Cnt.b, M1.b). The nodes now move apart
   until the resistor keeps 0.5 um from the strips.
 
+First build of the redrawn bank90
+  Where the tap riser stands on its own band, its Metal3 ended at the band's
+  edge and left 0.06 um of the Via3 above it uncovered (V3.c1). The shunt gate lead landed
+  between two tabs of the gate bar, as in the first builds, and left a notch
+  (M2.b). The riser's Metal3 now covers the Via3, and the lead moves down to
+  the nearest tab.
+
+Tap lead down to its MIM
+  The redrawn bank90 first placed each tap MIM under its shunt switch, with a
+  TopMetal1 lead down from the tap riser at mid-height. The lead's fringe to
+  the substrate and to the ground strap put 27.4 fF of wiring on each tap,
+  1.2 fF more than now. The MIM sits beside the riser on the tap port's own
+  TopMetal1, which costs 100 um2 of area.
+
 Stale GDS after a script error
   Magic waits at its prompt after a Tcl error and exits with 0 once its input
   closes, so ``make layout`` passed on the GDS of the previous build when the
