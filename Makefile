@@ -65,6 +65,8 @@ crossings: .venv/ready layout
 
 test: .venv/ready layout
 	$(PYTHON) -m pytest -q tests
+	tests/slips/run.sh
+	$(PYTHON) -m islaps.floorplan --check
 	mkdir -p $(RUNS)
 	git describe --always --abbrev=7 --dirty=" with uncommitted changes" > $(RUNS)/commit
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -9,7 +9,8 @@ Vin in 0 dc 0 ac 1 portnum 1 z0 50
 Vout out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
-foreach microns 50 100
+* Every length that circuits/line.sp builds, so any line of the top level has its two-port.
+foreach microns 50 100 150 200 250 300 350 400
   alterparam length = $microns
   reset
   sp lin 15 57e9 64e9

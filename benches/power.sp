@@ -9,8 +9,9 @@ ISLAPS static driver power, all 32 words in turn
 .include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
-* Each word is held 20 gate time constants, so the gate charging current has
-* died away to far below the tunnelling current when the average is taken.
+* Each word is held 16 ns, 31 gate time constants of the slowest gate (0.52 ns,
+* bank90's shunt switches), so the gate charging current has died away to far
+* below the tunnelling current when the average is taken.
 .param hold=16n edge=50p
 .csparam hold={hold}
 .options method=gear

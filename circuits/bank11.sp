@@ -6,19 +6,19 @@
 * MIM sides are whole multiples of 10 nm, because the generator draws an odd 5 nm step 5 nm larger.
 
 * FIXED SHUNT
-XCf1 n1 gnd_rf cap_cmim w=1.64u l=1.64u $ 4.3 fF, with the coils matches both states
-XCf2 n2 gnd_rf cap_cmim w=1.64u l=1.64u $ mirror of XCf1
+XCf1 n1 gnd_rf cap_cmim w=1.51u l=1.51u $ 3.7 fF, with the coils matches both states
+XCf2 n2 gnd_rf cap_cmim w=1.51u l=1.51u $ mirror of XCf1
 
 * SWITCHED SHUNT
 * Both switches are on in the phase state only, so the reference state holds no gate area.
-XCs1 n1 x1 cap_cmim w=3.66u l=3.66u $ 20.7 fF, sets the 11.25-degree step
-XCs2 n2 x2 cap_cmim w=3.66u l=3.66u $ mirror of XCs1
-XCx1 x1 gnd_rf cap_cmim w=5.22u l=5.22u $ 41.7 fF, lets the capacitor corner offset the switch corner
-XCx2 x2 gnd_rf cap_cmim w=5.22u l=5.22u $ mirror of XCx1
-XM1 x1 gate1 gnd_rf vss sg13_lv_nmos w=60u l=0.13u ng=24 $ 11 ohm on, 24 fingers of 2.5 um
-XM2 x2 gate2 gnd_rf vss sg13_lv_nmos w=60u l=0.13u ng=24 $ mirror of XM1
-XR1 g gate1 vss rppd w=0.5u l=10u $ 5.2 kohm, gate time constant about 0.5 ns
-XR2 g gate2 vss rppd w=0.5u l=10u $ mirror of XR1
+XCs1 n1 x1 cap_cmim w=3.93u l=3.93u $ 23.8 fF, sets the 11.25-degree step
+XCs2 n2 x2 cap_cmim w=3.93u l=3.93u $ mirror of XCs1
+XCx1 x1 gnd_rf cap_cmim w=4.55u l=4.55u $ 31.8 fF, places the drain resonance below the band
+XCx2 x2 gnd_rf cap_cmim w=4.55u l=4.55u $ mirror of XCx1
+XM1 x1 gate1 gnd_rf vss sg13_lv_nmos w=30u l=0.13u ng=12 $ 22 ohm on, 12 fingers of 2.5 um
+XM2 x2 gate2 gnd_rf vss sg13_lv_nmos w=30u l=0.13u ng=12 $ mirror of XM1
+XR1 g gate1 vss rppd w=0.5u l=20u $ 10.3 kohm, gate time constant about 0.49 ns
+XR2 g gate2 vss rppd w=0.5u l=20u $ mirror of XR1
 
 * DC RETURN
 * Each node has its own resistor, so that the two halves stay mirror images.

@@ -16,11 +16,11 @@ XRb2 gate_b2 g_n vss rppd w=0.5u l=10u
 * MIM sides are whole multiples of 10 nm, because the generator draws an odd 5 nm step 5 nm larger.
 * The bottom plates return through gnd1 and gnd2, whose strap inductance is part of the tuning.
 * A single port named gnd is not possible, because ngspice merges any node called gnd with ground.
-XCa1 a1 gnd1 cap_cmim w=4.83u l=4.83u $ 36 fF
-XCa2 a2 gnd2 cap_cmim w=4.83u l=4.83u $ mirror of XCa1
+XCa1 a1 gnd1 cap_cmim w=4.02u l=4.02u $ 24.9 fF, the low-pass coil's own ends make up the rest
+XCa2 a2 gnd2 cap_cmim w=4.02u l=4.02u $ mirror of XCa1
 
 * HIGH-PASS SERIES CAPACITOR
-XCb b1 b2 cap_cmim w=5.63u l=5.63u $ 48 fF
+XCb b1 b2 cap_cmim w=5.5u l=5.5u $ 46.3 fF
 
 * LOW-PASS BIAS
 * Nothing else ties the low-pass branch to ground while its switches are off.

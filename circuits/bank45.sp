@@ -7,24 +7,24 @@
 * The three nodes are alike. Node 2 sits on the bank's axis, and node 3 mirrors node 1.
 
 * FIXED SHUNT
-XCf1 n1 gnd_rf cap_cmim w=1.67u l=1.67u $ 4.5 fF, with the coils matches both states
-XCf2 n2 gnd_rf cap_cmim w=1.67u l=1.67u $ same as XCf1
-XCf3 n3 gnd_rf cap_cmim w=1.67u l=1.67u $ mirror of XCf1
+XCf1 n1 gnd_rf cap_cmim w=2.53u l=2.53u $ 10.0 fF, with the coils matches both states
+XCf2 n2 gnd_rf cap_cmim w=2.53u l=2.53u $ mirror of XCf1
+XCf3 n3 gnd_rf cap_cmim w=2.53u l=2.53u $ mirror of XCf1
 
 * SWITCHED SHUNT
 * All three switches are on in the phase state only, so the reference state holds no gate area.
-XCs1 n1 x1 cap_cmim w=4.77u l=4.77u $ 34.9 fF, about a third of the 45-degree step
-XCs2 n2 x2 cap_cmim w=4.77u l=4.77u $ same as XCs1
-XCs3 n3 x3 cap_cmim w=4.77u l=4.77u $ mirror of XCs1
-XCx1 x1 gnd_rf cap_cmim w=4.39u l=4.39u $ 29.6 fF, lets the capacitor corner offset the switch corner
-XCx2 x2 gnd_rf cap_cmim w=4.39u l=4.39u $ same as XCx1
-XCx3 x3 gnd_rf cap_cmim w=4.39u l=4.39u $ mirror of XCx1
-XM1 x1 gate1 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ 16 ohm on, 16 fingers of 2.5 um
-XM2 x2 gate2 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ same as XM1
-XM3 x3 gate3 gnd_rf vss sg13_lv_nmos w=40u l=0.13u ng=16 $ mirror of XM1
-XR1 g gate1 vss rppd w=0.5u l=15u $ 7.7 kohm, gate time constant about 0.5 ns
-XR2 g gate2 vss rppd w=0.5u l=15u $ same as XR1
-XR3 g gate3 vss rppd w=0.5u l=15u $ mirror of XR1
+XCs1 n1 x1 cap_cmim w=4.25u l=4.25u $ 27.8 fF, sets the 45-degree step
+XCs2 n2 x2 cap_cmim w=4.25u l=4.25u $ mirror of XCs1
+XCs3 n3 x3 cap_cmim w=4.25u l=4.25u $ mirror of XCs1
+XCx1 x1 gnd_rf cap_cmim w=4.25u l=4.25u $ 27.8 fF, places the drain resonance below the band
+XCx2 x2 gnd_rf cap_cmim w=4.25u l=4.25u $ mirror of XCx1
+XCx3 x3 gnd_rf cap_cmim w=4.25u l=4.25u $ mirror of XCx1
+XM1 x1 gate1 gnd_rf vss sg13_lv_nmos w=35u l=0.13u ng=14 $ 19 ohm on, 14 fingers of 2.5 um
+XM2 x2 gate2 gnd_rf vss sg13_lv_nmos w=35u l=0.13u ng=14 $ mirror of XM1
+XM3 x3 gate3 gnd_rf vss sg13_lv_nmos w=35u l=0.13u ng=14 $ mirror of XM1
+XR1 g gate1 vss rppd w=0.5u l=17u $ 8.8 kohm, gate time constant about 0.49 ns
+XR2 g gate2 vss rppd w=0.5u l=17u $ mirror of XR1
+XR3 g gate3 vss rppd w=0.5u l=17u $ mirror of XR1
 
 * DC RETURN
 * Each node has its own resistor, so that nodes 1 and 3 stay mirror images.

@@ -6,7 +6,7 @@ Xdriver b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g0_n g1_n g2_n g3_n g4_n vdd vss driver
 * 180 degree bit, matched in both states, faces the input.
 Xline0 rf_in n1 vss line length=50
 Xstage180 n1 n2 g4 g4_n vss stage180
-Xline1 n2 n3 vss line length=100
+Xline1 n2 n3 vss line length=150
 Xstage11 n3 n4 g0 g0_n vss stage11
 Xline2 n4 n5 vss line length=100
 Xstage45 n5 n6 g2 g2_n vss stage45

@@ -1,31 +1,34 @@
 .subckt stage180 in out g g_n vss
 Xbank bank_in bank_out a1 a2 b1 b2 gnd1 gnd2 g g_n vss bank180
 
-* PORT LEADS
-Xlead_in in bank_in coil l=9.9p $ 30 um, 10 um of plate in the bank and 20 um to the coils
-Xlead_out out bank_out coil l=9.9p
-
-* GROUND STRAPS
-Xstrap1 gnd1 vss coil l={8.3p*strap} $ 25 um, 5 um in the bank and 20 um to the ground frame
-Xstrap2 gnd2 vss coil l={8.3p*strap}
-
 * PORT COILS
-Xport_in in vss coil l=146.4p $ tunes out the switch junctions and the idle branch
-Xport_out out vss coil l=146.9p
+Xport_in in vss vss coil l=129.3p $ tunes out the switch junctions and the idle branch
+Xport_out out vss vss coil l=141.6p
 
 * LOW-PASS SERIES COIL
-Xlow a1 a2 coil l=137.4p $ a1 and a2 leads (26 um each) folded in
+Xlow aj1 aj2 vss coil l=128.5p
 
 * HIGH-PASS SHUNT COILS
-Xhigh1 b1 vss coil l=119.0p $ b1 lead (29 um) folded in
-Xhigh2 b2 vss coil l=117.6p $ b2 lead folded in, and b2 carries the bottom plate of Cb with 1 fF more
+Xhigh1 bj1 vss vss coil l=93.9p
+Xhigh2 bj2 vss vss coil l=99.0p $ b2 carries the bottom plate of Cb, about 1 fF more than b1
 
-* LEAD LOADS
-Xload_in in vss cparasitic c={(2+bank_load)*1e-15}
-Xload_out out vss cparasitic c={(2+bank_load)*1e-15}
-Xload_a1 a1 vss cparasitic c={(2+bank_load)*1e-15}
-Xload_a2 a2 vss cparasitic c={(2+bank_load)*1e-15}
-Xload_b1 b1 vss cparasitic c={(2+bank_load)*1e-15}
-Xload_b2 b2 vss cparasitic c={(2+bank_load)*1e-15}
+* LEADS AND STRAPS
+* Lengths from the floorplan.
+Xlead_in in bank_in vss wire length=26.1
+Xlead_out out bank_out vss wire length=24.5
+Xlead_a1 a1 aj1 vss wire length=11
+Xlead_a2 a2 aj2 vss wire length=11
+Xlead_b1 b1 bj1 vss wire length=17
+Xlead_b2 b2 bj2 vss wire length=15.6
+Xstrap1 gnd1 vss vss wire length={12.6*strap}
+Xstrap2 gnd2 vss vss wire length={12.6*strap}
+
+* EXTRACTION MARGIN
+Xload_in bank_in vss cparasitic c={bank_load*1e-15}
+Xload_out bank_out vss cparasitic c={bank_load*1e-15}
+Xload_a1 a1 vss cparasitic c={bank_load*1e-15}
+Xload_a2 a2 vss cparasitic c={bank_load*1e-15}
+Xload_b1 b1 vss cparasitic c={bank_load*1e-15}
+Xload_b2 b2 vss cparasitic c={bank_load*1e-15}
 
 .ends stage180

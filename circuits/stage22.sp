@@ -1,29 +1,31 @@
 .subckt stage22 in out g g_n vss
-Xbank n1 n2 x1 x2 gnd1 gnd2 g g_n vss bank22
+Xbank n1 n2 x1 x2 gnd_rf g g_n vss bank22
 
 * T SECTIONS
-XLo1 in j1 coil l=22.5p $ 8 ohm, set with the inner arms for match in both states
-XLs j1 j2 coil l=133.4p $ 50 ohm, inner arms of both sections
-XLo2 j2 out coil l=22.5p $ mirror of XLo1
-
-* BANK WIRING
-XLn1 j1 n1 coil l=7.3p $ 22 um, 2 um of plate in the bank and 20 um to the coils
-XLn2 j2 n2 coil l=7.3p $ 22 um, 2 um of plate in the bank and 20 um to the coils
-XLg1 gnd1 vss coil l={10.6p*strap} $ 32 um, 12 um in the bank and 20 um to the ground frame
-XLg2 gnd2 vss coil l={10.6p*strap} $ 32 um, 12 um in the bank and 20 um to the ground frame
+XLo1 in j1 vss coil l=91.7p $ outer arm, set with the inner arm for match in both states
+XLs1 j1 j2 vss coil l=161.4p $ inner arms of both sections
+XLo2 j2 out vss coil l=91.7p $ mirror of XLo1
 
 * DRAIN COILS
-* Each coil, with the 23 um lead from its bank port folded in, resonates the off drain node
-* (switch, XCx and the extracted wiring) near 64 GHz. Tuning above the band leaves the reference
-* branch slightly inductive, so a low capacitor corner raises the step and offsets the slow switch.
-* The coils also hold x1 and x2 at vss.
-XLx1 x1 vss coil l=195.3p
-XLx2 x2 vss coil l=195.3p
+* Each resonates its drain node (switch, XCx, wiring and its own ends) near 45 GHz, below the band,
+* as estimated from the extracted drain capacitance at 60 GHz.
+* Above that resonance the drain node stays capacitive with little spread over the band, and the
+* step comes out nearly flat. The coils also hold x1 and x2 at vss.
+XLd1 d1 vss vss coil l=126.9p
+XLd2 d2 vss vss coil l=126.9p
 
-* LEAD WIRE LOADS
-XPn1 n1 vss cparasitic c={(2+bank_load)*1e-15}
-XPn2 n2 vss cparasitic c={(2+bank_load)*1e-15}
-XPx1 x1 vss cparasitic c={(2+bank_load)*1e-15}
-XPx2 x2 vss cparasitic c={(2+bank_load)*1e-15}
+* LEADS AND STRAP
+* Lengths from the floorplan.
+Xlead_n1 j1 n1 vss wire length=10
+Xlead_n2 j2 n2 vss wire length=10
+Xlead_x1 x1 d1 vss wire length=9
+Xlead_x2 x2 d2 vss wire length=9
+Xstrap gnd_rf vss vss wire length={25*strap}
+
+* EXTRACTION MARGIN
+Xload_n1 n1 vss cparasitic c={bank_load*1e-15}
+Xload_n2 n2 vss cparasitic c={bank_load*1e-15}
+Xload_x1 x1 vss cparasitic c={bank_load*1e-15}
+Xload_x2 x2 vss cparasitic c={bank_load*1e-15}
 
 .ends stage22

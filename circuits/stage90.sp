@@ -1,32 +1,35 @@
 .subckt stage90 in out g g_n vss
 Xbank bank_in bank_out tap_in tap_out gnd1 gnd2 g g_n vss bank90
 
-* PORT LEADS
-Xlead_in in bank_in coil l=9.9p  $ 30 um, 10 um of plate in the bank and 20 um to the coils
-Xlead_out out bank_out coil l=9.9p
-
-* GROUND STRAPS
-Xstrap1 gnd1 vss coil l={9.6p*strap}  $ 29 um, 9 um in the bank and 20 um to the ground frame
-Xstrap2 gnd2 vss coil l={9.6p*strap}
-
 * PI COIL
-Xseries in out coil l=100.3p  $ 43 ohm, the bypass off capacitance makes up the rest
+Xseries in out vss coil l=109.6p $ with the Pi capacitors a 90 degree low-pass Pi in the phase state
 
 * SHUNT COILS
-* Each resonates its Pi capacitor through the on shunt switch in the reference state.
-Xshunt_in in tap_in coil l=152.3p  $ 22 um tap lead folded in
-Xshunt_out out tap_out coil l=152.3p
+* In the reference state each resonates its Pi node through the on shunt switch near 66 GHz, above
+* the band, so the bypass carries the signal.
+Xshunt_in in tj_in vss coil l=109.4p
+Xshunt_out out tj_out vss coil l=109.4p
 
 * DRAIN COILS
-* Each, with the off switch and the tap wiring (about 30 fF), resonates just below the band, so the
-* off branch adds a little capacitance to the Pi and loads it only lightly. They also hold the taps at vss.
-Xdrain_in tap_in vss coil l=215.8p
-Xdrain_out tap_out vss coil l=215.8p
+* With the shunt coils each resonates the off shunt switch and the tap wiring near 83 GHz, above the
+* band, so that the shunt branch stays inductive and light in the phase state. They also hold the
+* taps and the Pi nodes at vss.
+Xdrain_in tj_in vss vss coil l=81.6p
+Xdrain_out tj_out vss vss coil l=81.6p
 
-* LEAD LOADS
-Xload_in bank_in vss cparasitic c={(2+bank_load)*1e-15}
-Xload_out bank_out vss cparasitic c={(2+bank_load)*1e-15}
-Xload_tap_in tap_in vss cparasitic c={(2+bank_load)*1e-15}
-Xload_tap_out tap_out vss cparasitic c={(2+bank_load)*1e-15}
+* LEADS AND STRAPS
+* Lengths from the floorplan.
+Xlead_in in bank_in vss wire length=12.3
+Xlead_out out bank_out vss wire length=12.3
+Xlead_tap_in tap_in tj_in vss wire length=11.9
+Xlead_tap_out tap_out tj_out vss wire length=11.9
+Xstrap1 gnd1 vss vss wire length={11.6*strap}
+Xstrap2 gnd2 vss vss wire length={11.6*strap}
+
+* EXTRACTION MARGIN
+Xload_in bank_in vss cparasitic c={bank_load*1e-15}
+Xload_out bank_out vss cparasitic c={bank_load*1e-15}
+Xload_tap_in tap_in vss cparasitic c={bank_load*1e-15}
+Xload_tap_out tap_out vss cparasitic c={bank_load*1e-15}
 
 .ends stage90

@@ -7,63 +7,114 @@ phase state when its pin b_k is high. The phase state lags the reference state
 by 11.25 x 2^k degrees at 60 GHz. The RF path has no DC current, and each RF
 node reaches vss through a coil or an rppd resistor of about 10 kohm.
 
+RMS phase error
+---------------
+
+We take the RMS phase error at 60 GHz over states 1 to 31 against their
+nominal lags of n x 11.25 degrees. State 0 is the reference, and no common
+offset is removed. With p_n the phase of S21 in state n, the relative phase of
+state n is d_n = p_0 - p_n wrapped into [0, 360) degrees, and its error is
+e_n = d_n - 11.25 n wrapped into (-180, 180]. The RMS phase error is the
+square root of the mean of e_n squared over the 31 states. The band figure
+applies the same definition at every point of 57 to 64 GHz, and the worst
+point is reported.
+
 Bit order
 ---------
 
 The order is 180, 11.25, 45, 22.5, 90 degrees from rf_in to rf_out, joined by
-lumped 50 ohm lines (50 um at the ports, 100 um between stages). The 180 degree
-stage is matched in both states, so it faces the input. The two smallest bits
-have the smallest shunt elements and are the most sensitive to the impedance
-around them, so each sits between two larger stages, as in "60 GHz 5-bit
-digital controlled phase shifter in a digital 40 nm CMOS technology without
-ultra-thick metals" (section on the 5-bit phase shifter with a hybrid 180
-degree stage).
+lumped 50 ohm lines. The lines are as long as the floorplan needs: 50 um at
+the ports, 150 um from stage180 to stage11, whose coils are the widest, and
+100 um between the others.
+
+stage180 is now the worst matched stage (14.4 dB at 60 GHz at typical) with
+stage90 (14.5 dB), and it faces the input. We kept this order on a count, not
+by rule. With the coils tuned for it, we evaluated all 120 orders of the five
+stages on the extracted banks with our nodal design model (run named below),
+scored on the same weighted figures that the coils were tuned to: the worst
+RMS phase error at 60 GHz, the long-strap and 1 fF rows, the return losses,
+the band and the coil tolerances. The present order scored best. Some other
+orders hold the port return loss better (stage180, stage11, stage90, stage45,
+stage22 gives 9.8 dB at the worst corner against 8.7), but each of them loses
+more on the band and the coil tolerance (18.4 and 9.9 degrees against 15.7
+and 8.3). The scan is fair only to the present order, since the coils were
+not retuned for the others. The two smallest bits still sit between larger
+stages, as in "60 GHz 5-bit digital controlled phase shifter in a digital
+40 nm CMOS technology without ultra-thick metals" (section on the 5-bit phase
+shifter with a hybrid 180 degree stage).
+
+Coils, wires and lines
+----------------------
+
+Each coil (circuits/coil.sp) is a one-turn TopMetal2 loop, 3 um wide. Its
+series resistance gives Q = 15 at 60 GHz and 27 C and follows the temperature
+coefficient of TopMetal2's sheet resistance, 3800 ppm/K (TC1RSTM2, SG13G2
+Process Specification, section 2.13), so at 85 C a coil loses 22 percent more
+than at 27 C. Its radius comes from L = mu0 r (ln(8 r / a) - 2) with
+a = 1.34 um, found by fixed-point steps in the subcircuit, and half of the
+loop's capacitance to the substrate, 0.087 fF per um of length, sits at each
+end: 4.4 fF at each end of a 52 pH coil and 14 fF for 240 pH. ``coil_scale``
+multiplies the inductance and the resistance of every coil together.
+
+Leads and straps are ``wire`` instances on TopMetal1: 0.33 pH/um, Q = 15 at
+27 C with TC1RSTM1 (3700 ppm/K), and 0.049 fF/um at each end. Every length is
+taken from the floorplan (below). A line (circuits/line.sp) is a chain of
+50 um T sections of 8.25 pH, 6.65 fF and 8.25 pH; the subcircuit builds 50 to
+400 um in steps of 50 um, and any other length fails the simulation with a
+device whose model does not exist, so a line can't silently come out short.
 
 Stages
 ------
 
 Each stage is a bank (the leaf cell that is drawn, with the switches, their
-rppd gate resistors and the MIM capacitors) surrounded by coils. Coils are
-lumped inductors with Q = 15 at 60 GHz and stay outside the drawn core. Every
-coil value below was tuned on the extracted banks at the five corners.
+rppd gate resistors and the MIM capacitors) surrounded by coils. Every coil
+value below was tuned on the extracted banks at the five corners with the
+coil model above, with every coil 5 percent low and high, with 1 and 2 fF more
+on every bank port and with the straps 1.5 times as long.
 
 stage180
   The hybrid stage. Two branches run between the ports, each selected by a
   57.6 um series switch at each end. The phase state takes a low-pass Pi
-  (36 fF MIM plus the switch junction at each node, 137 pH series coil). The
-  reference state takes a high-pass Pi (48 fF series MIM, 118 and 119 pH shunt
-  coils). A 147 pH shunt coil on each port tunes out the junctions and the
-  idle branch. The two Pi sections have opposite phase slopes, so the 180
-  degree step stays within 178.4 to 181.4 degrees over the band at typical.
-  It is centred a degree low, because a high capacitor corner lifts the top
-  of the band by about 3 degrees.
-  Both states hold the same switch area on, so they lose alike.
+  (25 fF MIM plus the switch junctions and the coil ends at each node,
+  128.5 pH series coil). The reference state takes a high-pass Pi (46 fF
+  series MIM, 93.9 and 99.0 pH shunt coils). A 129 and a 142 pH shunt coil
+  on the ports tune out the junctions and the idle branch. The two Pi
+  sections have opposite phase slopes, so the 180 degree step stays within
+  177.5 to 178.9 degrees over the band at typical. Both states hold the same
+  switch area on, so they lose alike.
 
 stage90
-  A switched low-pass Pi. Its 25 fF MIMs, the bypass switch junctions and the
-  extracted wiring hold the Pi capacitance in both states. In the phase state
-  every switch is off and the Pi is the 100 pH series coil with those
-  capacitors. In the reference state a 27.6 um bypass switch shorts the coil,
-  and a 58.6 um shunt switch at each end grounds a 152 pH coil that resonates
-  the Pi capacitance. A 216 pH drain coil from each tap to vss resonates the
-  off shunt switch, so the branch is nearly open in the phase state and a
-  femtofarad on the tap acts like one on the Pi node. 1 fF more on every bank
-  port moves the step by 1.95 degrees.
+  A resonated low-pass Pi. In the phase state every switch is off and the Pi
+  is the 109.6 pH series coil with 18 fF MIMs, the bypass and shunt switch
+  junctions, the extracted wiring and the coil ends. In the reference state a
+  32.5 um bypass switch shorts the series coil, and a 90 um shunt switch at
+  each end grounds the junction of a 109.4 pH shunt coil and an 81.6 pH drain
+  coil, so the shunt coil resonates the Pi node near 66 GHz, above the band,
+  and the bypass carries the signal. In the phase state the two coils in
+  series with the off shunt switch form a light inductive shunt whose tap
+  resonance sits near 83 GHz. The shunt switch is wide (7.2 ohm on) because
+  the reference-state resonator loses its Q through it. The reference state
+  rises through the band more slowly than the phase state, so the step
+  spreads from 79.8 to 106.7 degrees over the band at typical, outside the
+  84.4 to 97.5 degrees that 1.25 times a delay line allows (see the open
+  points).
 
 stage45, stage22, stage11
-  Low-pass T sections in cascade: two for the 22.5 and 11.25 degree bits, three
-  for the 45 degree bit. Each shunt node carries a fixed MIM and a switched MIM
-  that reaches ground through a switch on in the phase state. A coil from each
-  switch drain to vss resonates the off drain node just above the band, so the
-  switched MIM floats in the reference state and no switch sits in series with
-  the phase-state capacitance at the wrong time. A single T with only its
-  shunt switched can't be matched to -20 dB in both states for a step of 22.5
-  degrees or more. Two or three switched nodes cancel each other's reflections.
+  Low-pass T sections in cascade: two for the 22.5 and 11.25 degree bits,
+  three for the 45 degree bit. Each shunt node carries a fixed MIM and a
+  switched MIM that reaches ground through a switch on in the phase state. A
+  coil from each switch drain to vss resonates the off drain node well below
+  the band (about 35 GHz for stage11, 45 GHz for stage22, 43 to 47 GHz for
+  stage45 at typical, estimated from the extracted drain capacitance at
+  60 GHz). Above that resonance the drain node stays capacitive and changes
+  little over the band, so the switched MIM is partly floated in the
+  reference state and the step rises with frequency about as a delay line
+  does. Their drain resonances sat inside the band in the previous design,
+  where the steps fell with frequency.
 
-Tuning the drain resonance above the band leaves the reference branch slightly
-inductive. A low capacitor corner then raises the step while a slow switch
-lowers it, so the two parts of the corner movement partly cancel in the small
-bits.
+The resonance frequencies above are estimates from the capacitance of the
+extracted node at 60 GHz and the coil with its lead; no bench sweeps outside
+57 to 64 GHz.
 
 Driver and gate bias
 --------------------
@@ -142,109 +193,134 @@ The switch bodies and resistor guard rings are tied to vss inside every bank.
      - 1039
      - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
    * - bank90
-     - 27.3 x 29.9
-     - 815
-     - in, out at the top; tap_in, tap_out at the sides; gnd1, gnd2 (outer corners), g, g_n, vss at the bottom
+     - 24.2 x 32.0
+     - 774
+     - in, out at the top; tap_in, tap_out at the sides; gnd1, gnd2, g, g_n, vss at the bottom
    * - bank45
-     - 51.8 x 23.1
-     - 1194
+     - 48.7 x 23.1
+     - 1125
      - n1 to n3 at the top; x1 to x3, gnd_rf, g, g_n, vss at the bottom
    * - bank22
      - 34.8 x 23.1
-     - 803
+     - 804
      - as bank45, with two nodes
    * - bank11
-     - 43.0 x 23.1
-     - 992
+     - 30.8 x 24.1
+     - 742
      - as bank45, with two nodes
 
-The core takes 4843 um2, about a sixth of the plan's 0.03 mm2. RF ports are
-on TopMetal1 and ground returns on Metal5. In bank45, x2 and gnd_rf both
-leave at the bottom centre, on TopMetal1 and Metal5. doc/core.png is drawn
-from the built GDS by layout/picture.py.
+The banks take 4479 um2 (the sizes are those that ``make floorplan`` reads
+from the GDS). RF ports are on TopMetal1 and ground returns on Metal5.
+doc/core.png is drawn from the built GDS by layout/picture.py.
 
 .. image:: core.png
 
 The extraction puts more capacitance on the RF nodes than the 2 to 3 fF a node
-that the schematics estimated. Most of it is inside the switch cells, whose
-interleaved Metal1 stripes couple drain to source: about 10 fF across each
-57.6 um switch of bank180, 10 fF from tap to ground in each shunt switch of
-bank90, and 4 to 6 fF from drain to ground in the small banks (x nodes of 5.8
-to 9.4 fF in all). Every coil was retuned on the extracted banks, and the Pi
-capacitors of bank90 were cut from 38 to 25 fF. The banks drawn to the present
-schematics carry 3.0 to 3.1 fF of wiring on each n node and 14.4 to 19.2 fF
-on each x node. Most of the latter is drain to ground inside the switch, 0.22
-to 0.24 fF per um of its width. The redrawn bank90 carries 6.5 fF on in and
-out, 3.2 fF of it across the off bypass, and 26.1 fF on each tap, 19.4 fF to
-ground and 6.3 fF to the gate. The 110 um shunt switch with its two bands
-accounts for 23.9 fF of the tap, and the riser, the tap's TopMetal1, the MIM
-and the ground strap for the rest.
+that the first schematics estimated. Most of it is inside the switch cells,
+whose interleaved Metal1 stripes couple drain to source. Summed over every
+capacitor that touches the port in the extracted netlists of
+``signoff run signoff/core.toml`` (which also counts a capacitor between two
+ports on both), the banks carry:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bank
+     - Extracted wiring capacitance per port (fF)
+   * - bank11
+     - n1 2.79, n2 2.79; x1 11.84, x2 11.84
+   * - bank22
+     - n1 2.94, n2 2.94; x1 14.16, x2 14.16
+   * - bank45
+     - n1, n2, n3 2.94 each; x1 12.90, x2 12.99, x3 12.90
+   * - bank90
+     - in 9.91, out 9.89; tap_in 20.89, tap_out 20.89
+   * - bank180
+     - in 32.92, out 32.97; a1 17.27, a2 17.28; b1 16.95, b2 18.00
+
+Mirrored nodes carry the same wiring to within 0.1 fF: each node has its own
+DC return, bank45's middle node sits on the axis, and the mirrored frames use
+the same numbers. b2 of bank180 carries the bottom plate of the series MIM,
+1 fF more than b1, and its shunt coil differs from b1's to match.
 
 Wire inductance
 ~~~~~~~~~~~~~~~
 
 Magic extracts no inductance, so the inductance of the wiring around a bank
-would be in no netlist. Every stage carries it as coils at the stage level,
-which stay in the extracted runs. Each length is the path in the bank from its
-devices to the port, plus 20 um from the bank's edge to the coils or to the
-ground frame, at 0.33 pH/um:
+would be in no netlist. Every stage carries it as ``wire`` instances, which
+stay in the extracted runs. Each length is the floorplan's routed path from the
+devices in the bank to the port, then to the coil terminal, the junction or
+the edge of the ground plane:
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Port leads
-     - Ground straps
+     - Port leads (um)
+     - Ground straps (um)
    * - stage180
-     - in, out 30 um (9.9 pH); a and b leads 26 and 29 um, folded into their coils
-     - 25 um (8.3 pH)
+     - in 26.1, out 24.5; a1, a2 11.0; b1 17.0, b2 15.6
+     - gnd1, gnd2 12.6
    * - stage90
-     - in, out 30 um (9.9 pH); taps 22 um, folded into their coils
-     - 29 um (9.6 pH)
-   * - stage45, stage22, stage11
-     - n ports 22 um (7.3 pH); x ports 23 um, folded into the drain coils
-     - 32 um (10.6 pH)
+     - in, out 12.3; tap_in, tap_out 11.9
+     - gnd1, gnd2 11.6
+   * - stage45
+     - n1 to n3 10.2; x1, x3 6.9, x2 59.3
+     - gnd_rf 31.6
+   * - stage22
+     - n1, n2 10.0; x1, x2 9.0
+     - gnd_rf 25.0
+   * - stage11
+     - n1, n2 10.0; x1, x2 11.5
+     - gnd_rf 21.0
 
-The strap values are written as ``L*strap``, where ``strap`` is 1 by default.
-The project's own row rms_phase_error_long_straps runs the 32 states at every
-corner with every strap 1.5 times its drawn length. Note that a port must
-never be named ``gnd``, which ngspice merges with ground.
+Each small bank has one ground port, gnd_rf, which carries the currents of all
+its shunt branches, so one strap models it. The strap lengths are written as
+``L*strap``, where ``strap`` is 1 by default. The project's own row
+rms_phase_error_long_straps runs the 32 states at every corner with every
+strap 1.5 times its floorplan length. Note that a port must never be named
+``gnd``, which ngspice merges with ground.
 
 Floorplan
 ~~~~~~~~~
 
 ``make floorplan`` (islaps/floorplan.py) places the banks from their GDS and
 the coils as one-turn TopMetal2 loops, 3 um wide with a 6 um gap between the
-terminals and 10 um of keep-out, the radius from L = mu0 r (ln(8 r / a) - 2)
-with a = 1.34 um. Series coils of a stage sit on one side of the RF axis and
+terminals and 10 um of keep-out, each radius from its inductance as in
+circuits/coil.sp. Series coils of a stage sit on one side of the RF axis and
 shunt coils on the other or beside them, each pair of mirror coils as images
 about the bank's centre line. A per-stage recipe in the module says which coil
-joins which bank port, junction or ground. Each lead and strap is the routed
-path from its devices in the bank to the port, then from the port to the coil
-terminal, the junction trace or the edge of the Metal1 ground plane. Terminals
-that join the RF axis rise to it through the 10 um clearance of the axis
-trace, and that stretch, with the trace between coil terminals of one
-junction, belongs to no wire in the netlists and is printed on its own.
+joins which bank port, junction or ground. ``python -m islaps.floorplan
+--check``, part of ``make test``, fails when a lead or strap of a stage
+netlist differs from the floorplan by more than 1 um, and when a line of the
+top level is shorter than its gap.
 
 .. image:: floorplan.png
 
-With the coil values above, the floorplan of the drawn banks is 1331 x 364 um
-(0.48 mm2, with 10 um of plane beyond every keep-out) against 3279 um2 of
-banks. The loops fix it: the drain coils of stage11 alone are 148 um across.
-Four of the 100 um lines between stages don't fit: line1 and line2 need
-200 um, line3 and line4 150 um. The taps of bank90 sit on its sides, so its
-four coils meet the taps through 88 um of junction trace each side. The x2
-port of bank45 lies on its top edge between n1 and n2, so its drain coil hangs
-below a neighbour and the lead runs 119 um round the bank. The three gnd ports
-of bank45 span 20 um, and their midpoint stands in for one merged port.
+With the coil values above, the shifter is 1178 x 335 um, 0.395 mm2 with
+10 um of ground plane beyond every keep-out, against 4479 um2 of banks. The
+loops set the area: the two 240 pH inner coils of stage45 are 103 um across
+each. The line from stage180 to stage11 needs 150 um to clear their coils,
+and the other lines 100 um.
+
+The floorplan also prints the traces that join the terminals of two or more
+coils at one junction, and these are in no netlist: 50 um at each port of
+stage90 and 55 um at each of its taps, 133 um at the outer junctions of
+stage45 and 75 um at its middle one, 64 to 71 um at the junctions of stage22
+and stage11, and 15 to 20 um at the stage ports. At 0.33 pH/um and 0.1 fF/um
+they add inductance in series with the coils they join and up to 13 fF at a
+junction; they stay listed in signoff/pending as ``junction_traces`` until the
+floorplan places those coils closer or the netlists carry them.
 
 Extraction margin
 ~~~~~~~~~~~~~~~~~
 
-Every stage puts a lead load of 2 fF on each bank port, written as
-``(2+bank_load)*1e-15``. The project's own row rms_phase_error_bank_load runs
-the 32 states at every corner with ``bank_load = 1``, that is 1 fF more on
-every bank port at once.
+The stage netlists put ``bank_load`` fF on every bank port, 0 by default. The
+project's own rows rms_phase_error_bank_load and rms_phase_error_bank_load_2
+run the 32 states at every corner with 1 and 2 fF more on every bank port at
+once. rms_phase_error_coil_low and rms_phase_error_coil_high, with the four
+return-loss rows beside them, run every coil 5 percent low and high, as an EM
+model may place it.
 
 Results
 -------

@@ -182,3 +182,106 @@ copies changed as each case states and then thrown away.
      - tests/test_reduction.py, test_measured_file_reduces_like_a_simulated_one
        (GHz and DB, MHz and MA, kHz and RI against the known delay line) and
        the refusal of a short sweep and of Y-parameters.
+
+Review of the drawn core
+------------------------
+
+The drawn core, which met every locked row at five corners on the extracted
+banks, was run again on copies of the project changed as each case states, and
+the copies were thrown away. The review asked whether the steps hold across
+57 to 64 GHz and under the tolerances of silicon, not only at 60 GHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The steps held only near 60 GHz. The small bits' lags fell with
+       frequency (the 11.25 degree bit 14.1 degrees at 57 GHz and 9.4 at
+       64 GHz) because their drain resonances sat inside the band, and
+       stage90 rose 2.6 times as fast as a delay line. The RMS phase error
+       at the worst point of the band was 10.7 degrees at typical and 15.2
+       at fast_cold_cap_low.
+     - Serious
+     - Every drain and reference-state resonance is to sit outside the band,
+       and each plain bit is to rise no faster than 1.25 times a delay line.
+       We redrew the small banks and stage90 and retuned every coil on the
+       extracted banks; the design notes give each bit's step over the band
+       and what still misses.
+     - Row rms_phase_error_band_limit (10 degrees, every corner), stretch
+       rows rms_phase_error_band (8) and rms_phase_error_band_typ_stretch
+       (6, typical); the stages table of the design notes.
+   * - D2
+     - No row held a coil tolerance. Every coil 5 percent low gave 9.31
+       degrees and 8.06 dB input return loss at fast_cold_cap_low, and the
+       drain coils alone 5 percent low gave 10.95 degrees.
+     - Serious
+     - A coil_scale parameter multiplies the inductance and the series
+       resistance of every coil together, and the coils are tuned against
+       both ends of the tolerance.
+     - Rows rms_phase_error_coil_low and rms_phase_error_coil_high (8
+       degrees) and return_loss_in_coil_low, return_loss_out_coil_low,
+       return_loss_in_coil_high and return_loss_out_coil_high (8 dB), every
+       corner.
+   * - D3
+     - The margin for extraction was about 1.5 fF: 1.5, 2 and 3 fF more on
+       every bank port at slow_hot gave 7.88, 9.10 and 11.23 degrees. The
+       coils had no capacitance of their own, and the leads had lengths from
+       no drawing.
+     - Serious
+     - Each coil carries a capacitance at each end from the footprint of its
+       TopMetal2 loop, and every lead and strap length comes from a floorplan
+       of the whole shifter drawn to scale.
+     - Row rms_phase_error_bank_load_2 (2 fF more on every bank port, every
+       corner); ``make floorplan`` and its check that the stage netlists hold
+       the floorplan's lengths.
+   * - D4
+     - The coils had no temperature term. Their resistance 23 percent higher,
+       as the top metal is at 85 C, gave 5.40 degrees, 13.8 dB worst loss and
+       7.98 degrees on the 1 fF row at slow_hot.
+     - Serious
+     - Q is 15 at 27 C and the series resistance of every coil, wire and line
+       section follows the first-order temperature coefficient of its top
+       metal from the SG13G2 Process Specification, section 2.13.
+     - Every row at slow_hot (85 C) in every CI run.
+   * - D5
+     - Mirrored nodes were not mirrors: bank11's n1 carried 3.12 fF of wiring
+       and n2 1.88, with a DC-return resistor end on n1 only; bank45's middle
+       node sat off the axis; two ground pins 1.2 um apart were modelled as
+       independent straps although both carry current together. MIM sides on
+       odd 5 nm steps were drawn 5 nm larger.
+     - Serious
+     - One DC return per node, the middle node of bank45 on the axis, one
+       ground port per small bank with one strap that carries every shunt
+       current, and every MIM side on the 10 nm grid.
+     - The extracted per-node capacitance in the design notes, DRC and LVS of
+       every bank in ``signoff run signoff/core.toml``, and the rows above.
+   * - D6
+     - Five slips left all 60 tests green: return_loss_out computed from S11,
+       the cascade applied in reverse, a swapped bit map in the isolated
+       prediction, a sign slip in the loss step and a dropped check of row
+       length.
+     - Serious
+     - Test cases with S22 unlike S11, a cascade whose first element is
+       asymmetric, the bit map of the isolated prediction written out in its
+       test, and a truncated row that keeps its frequency.
+     - ``make slips`` (tests/slips/run.sh) applies each slip to a copy of the
+       project and fails unless a test fails; it runs in ``make test``.
+   * - D7
+     - The model row could not fail on a wrong model. Its agreement of 0.016
+       degrees is a cascade of the same linear netlists; the stages in
+       reverse gave 0.17 degrees and stage180 swapped with stage11 gave 1.27,
+       both within the 1.5 degree limit.
+     - Minor
+     - A project row at 0.1 degree, the worst loss and both return losses of
+       the model printed beside the transistors', and the README and the
+       datasheet say that the agreement checks the cascade and that
+       interaction_deg is what the model adds.
+     - Row model_agreement_tight at typical; the model bench prints
+       transistor_worst_loss_db and the two transistor return losses with
+       their differences.

@@ -208,3 +208,78 @@ Stage match after extraction
   stage180 another 0.7 dB. The extra drain to source and drain to gate coupling of the drawn
   switches is what the coils can't cancel in both states at once. The port
   return loss of the cascade still holds 8.7 dB or more.
+
+Band and tolerances
+-------------------
+
+The aims of this rework were every drain and reference-state resonance outside
+57 to 64 GHz, each plain bit rising no faster than 1.25 times a delay line,
+and rows on the band (10 degrees at every corner), on every coil 5 percent
+low and high, and on 2 fF more on every bank port. Each attempt was sized on
+our nodal design model of the stages (the extracted bank Y-matrices or the
+schematic devices, with the coil, wire and line models of the circuits), which
+agrees with ngspice to within 0.05 degree on the RMS phase error.
+
+The drawn core under the new coil model
+  Q of 15 at 27 C with the top metal's temperature coefficient, the loops'
+  end capacitance (4 to 14 fF an end) and the floorplan's leads detuned every
+  resonator of the previous design. stage90 stepped 146 degrees at typical
+  and its phase state lost 18 dB. Every stage had to be resized, not only
+  retuned.
+
+Attempt 1: drain resonances below the band
+  The small bits' drain coils were made larger, so that their resonances
+  fell to 35 to 47 GHz, and stage90 became a switched-capacitor Pi. The small
+  steps came out flat over the band at typical (11.49, 11.45 and 11.52
+  degrees at 57, 60 and 64 GHz for stage11), but far from resonance nothing
+  offsets the switch corner against the capacitor corner, and the steps moved
+  by 10 to 13 percent between corners. The RMS phase error reached 14.5
+  degrees at slow_hot. Missed.
+
+Attempt 2: sizes weighted for the corner spread
+  The same topologies, with each bit sized to least spread over the corners
+  rather than least error at typical. The spread fell to 6 to 7 percent, but
+  the steps fell with frequency again, and the RMS phase error was 7.3
+  degrees at slow_hot, 10.2 on the 1 fF row, with 7.6 dB return loss. Missed.
+
+Attempt 3: the whole shifter tuned at once
+  Every coil and MIM of every stage was tuned in turn against the figures of
+  the whole cascade at the five corners, with the locked rows and the
+  existing long-strap and 1 fF rows as hard bounds and the band, coil and
+  2 fF rows as the aim. The switched-capacitor stage90 could not meet the
+  1 fF row below 7.8 degrees and left the band at 19 degrees; the resonated
+  Pi of the present bank90 (bypass, fixed Pi MIMs and switched shunt coils)
+  was better on every figure and was drawn. On the schematic the best point
+  gave 6.5 degrees at 60 GHz, 16.8 at the worst point of the band, 8.2 with
+  the coil tolerance and 8.0 dB return loss with it.
+
+  The extracted banks then stepped 7 to 9 percent less than the schematic
+  banks (10.6 degrees RMS at slow_hot before retuning), so every coil was
+  retuned on the extracted banks against the floorplan's leads, in three
+  sweeps over the stages. The result is the present design. The locked rows
+  and the long-strap, 1 and 2 fF rows are met at every corner; the band row
+  and the coil-high rows are not (figures in the design notes and in
+  signoff/pending).
+
+What limits the band
+  The small bits are limited by the switch's R_on C_off (x = w R_on C of
+  0.15 to 0.26 at 60 GHz) and by the capacitor corner: a drain resonance
+  close enough to the band to cancel the corners makes the step fall with
+  frequency, and one far below it leaves the corners uncancelled. The coil
+  ends add 4 to 14 fF at every node, so a resonance placed near the band
+  moves with every coil tolerance. stage90's reference state is a resonator
+  whose Q is set by the shunt switch's R_on against the shunt coil; its lag
+  rises through the band more slowly than the Pi's, and the step spreads
+  from 79.8 to 106.7 degrees at typical. stage45 rises from 44.6 to 51.2
+  degrees, 1.5 times as fast as a delay line.
+
+Words still moving at the slow corners
+  With the switching bench judging each word against its small-signal lag,
+  4 words at slow_cold and 2 at slow_hot were still more than 1 degree away
+  at the end of their 4 ns hold (up to 4.1 degrees for the return to word
+  0). The resized banks put 200 to 400 fF of gate on some lines, and an
+  inv_1 at ss, 1.08 V and -40 C adds its own resistance to that of the rppd
+  gate resistors, which were sized for 0.5 ns alone. The driver now uses
+  inv_4, and the slowest word at slow_cold settles in 2.9 ns (0.63 degree
+  from its small-signal lag at the end of its hold). The static power at
+  typical rose from 23.2 to 24.9 nW.

@@ -77,7 +77,7 @@ RECIPES = {
         },
         "mirror": {"XLo2": "XLo1", "XLd2": "XLd1"},
         "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "x1": "Xlead_x1", "x2": "Xlead_x2"},
-        "straps": {"gnd1 gnd2": "Xstrap"},
+        "straps": {"gnd_rf": "Xstrap"},
     },
     "stage45": {
         "bank": "bank45",
@@ -96,7 +96,7 @@ RECIPES = {
         "mirror": {"XLs2": "XLs1", "XLo2": "XLo1", "XLd3": "XLd1"},
         "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "n3": "Xlead_n3",
                   "x1": "Xlead_x1", "x2": "Xlead_x2", "x3": "Xlead_x3"},
-        "straps": {"gnd1 gnd2 gnd3": "Xstrap"},
+        "straps": {"gnd_rf": "Xstrap"},
     },
     "stage22": {
         "bank": "bank22",
@@ -112,7 +112,7 @@ RECIPES = {
         },
         "mirror": {"XLo2": "XLo1", "XLd2": "XLd1"},
         "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "x1": "Xlead_x1", "x2": "Xlead_x2"},
-        "straps": {"gnd1 gnd2": "Xstrap"},
+        "straps": {"gnd_rf": "Xstrap"},
     },
     "stage90": {
         "bank": "bank90",
@@ -1116,6 +1116,10 @@ def compare(shifter, netlists, tolerance=1.0):
             if name not in plan.wires:
                 problems.append(f"{plan.name} {name}: in {netlist.path}, not in the floorplan")
         problems += connection_problems(plan.name, RECIPES[plan.name], netlist)
+    for line in shifter.lines:
+        if line["length"] < line["least"]:
+            problems.append(f"{line['name']}: {line['length']:g} um in the top level, the floorplan needs "
+                            f"{line['least']:g} um between {line['between'][0]} and {line['between'][1]}")
     return problems
 
 

@@ -1,4 +1,5 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as db
 import numpy as np
@@ -136,6 +137,14 @@ def test_check_fails_on_a_mismatched_netlist(tmp_path, fake_stage, capsys):
                              "--top", str(SYNTHETIC / "islaps.sp"), "--layout", str(layout)])
     assert status == 1
     assert "FLOORPLAN CHECK FAILED: 3 differences" in capsys.readouterr().out
+
+
+def test_check_fails_on_a_line_shorter_than_the_floorplan_needs():
+    line = {"name": "line1", "length": 100.0, "least": 150.0, "drawn": 150.0, "between": ("stage180", "stage11")}
+    shifter = SimpleNamespace(stages=[], lines=[line])
+    assert floorplan.compare(shifter, []) == [
+        "line1: 100 um in the top level, the floorplan needs 150 um between stage180 and stage11"]
+    assert floorplan.compare(SimpleNamespace(stages=[], lines=[dict(line, length=150.0)]), []) == []
 
 
 def test_missing_label_is_an_error(tmp_path, fake_stage):

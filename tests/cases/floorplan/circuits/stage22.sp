@@ -1,7 +1,7 @@
 * Lead and strap lengths as islaps/floorplan.py draws them around the banks of layout/banks.tcl,
 * rounded to 1 um. Coil values are those tuned for the two-pin coils.
 .subckt stage22 in out g g_n vss
-Xbank n1 n2 x1 x2 bank_gnd bank_gnd g g_n vss bank22
+Xbank n1 n2 x1 x2 bank_gnd g g_n vss bank22
 
 * T SECTIONS
 XLo1 in j1 vss coil l=22.5p

@@ -1,7 +1,7 @@
 * Lead and strap lengths as islaps/floorplan.py draws them around the banks of layout/banks.tcl,
 * rounded to 1 um. Coil values are those tuned for the two-pin coils.
 .subckt stage45 in out g g_n vss
-Xbank n1 n2 n3 x1 x2 x3 bank_gnd bank_gnd bank_gnd g g_n vss bank45
+Xbank n1 n2 n3 x1 x2 x3 bank_gnd g g_n vss bank45
 
 * T SECTIONS
 XLo1 in j1 vss coil l=15.8p

@@ -67,9 +67,12 @@ The picture is drawn from the built GDS by layout/picture.py.
 
 ## Commands
 
-`make test` draws the core, runs the tests of the reduction and the model, then
-`signoff run` on each configuration in signoff/, then prints the open items in
-signoff/pending. CI (.ci/run) calls it.
+`make test` draws the core, runs the tests of the reduction, the model, the
+datasheet and the floorplan, applies each slip in tests/slips/ to a copy of the
+project and fails unless a test catches it (`make slips`), checks the stage
+netlists and the top level against the floorplan, then runs `signoff run` on
+each configuration in signoff/ and prints the open items in signoff/pending.
+CI (.ci/run) calls it.
 
 `make typ` runs the states bench at typical and prints S21 phase, S21 gain, S11
 and S22 against frequency for all 32 states. The Touchstone files are left in
@@ -98,7 +101,8 @@ reads the stage netlists in circuits/, or in the folder given as
 `FLOORPLAN_CIRCUITS`, whose coils take three pins (`coil a b vss`) and whose
 leads and straps are `wire` instances. `python -m islaps.floorplan --check`
 fails on any wire whose written length differs from the floorplan's by more
-than 1 um, and on any wire that only one of them has.
+than 1 um, on any wire that only one of them has, and on a line of the top
+level shorter than the floorplan needs.
 
 `make model` runs the model bench at typical. It simulates each stage alone in
 both states and each line, cascades them in the order of the top level, and
