@@ -2,8 +2,8 @@
 Xdriver b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g0_n g1_n g2_n g3_n g4_n vdd vss driver
 
 * RF PATH
-* The small 11.25 and 22.5 degree bits sit between larger ones, and the
-* 180 degree bit, matched in both states, faces the input.
+* The small 11.25 and 22.5 degree bits sit between larger ones. Line lengths are
+* those of the floorplan, and line1 clears the drain coils of stage11.
 Xline0 rf_in n1 vss line length=50
 Xstage180 n1 n2 g4 g4_n vss stage180
 Xline1 n2 n3 vss line length=150

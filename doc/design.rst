@@ -28,20 +28,22 @@ the ports, 150 um from stage180 to stage11, whose coils are the widest, and
 100 um between the others.
 
 stage180 is now the worst matched stage (14.4 dB at 60 GHz at typical) with
-stage90 (14.5 dB), and it faces the input. We kept this order on a count, not
-by rule. With the coils tuned for it, we evaluated all 120 orders of the five
-stages on the extracted banks with our nodal design model (run named below),
-scored on the same weighted figures that the coils were tuned to: the worst
-RMS phase error at 60 GHz, the long-strap and 1 fF rows, the return losses,
-the band and the coil tolerances. The present order scored best. Some other
-orders hold the port return loss better (stage180, stage11, stage90, stage45,
-stage22 gives 9.8 dB at the worst corner against 8.7), but each of them loses
-more on the band and the coil tolerance (18.4 and 9.9 degrees against 15.7
-and 8.3). The scan is fair only to the present order, since the coils were
-not retuned for the others. The two smallest bits still sit between larger
-stages, as in "60 GHz 5-bit digital controlled phase shifter in a digital
-40 nm CMOS technology without ultra-thick metals" (section on the 5-bit phase
-shifter with a hybrid 180 degree stage).
+stage90 (14.5 dB), so the old reason for putting it at the input, that it was
+matched in both states, no longer holds. We rechecked the order by count. With
+the coils of commit 96b724a and the floorplan's leads, we scored all 120
+orders of the five stages on the extracted banks with our nodal design model,
+a script outside the project that agrees with ngspice within 0.05 degree on
+the RMS phase error at 60 GHz. The score weighs the figures that the coils
+were tuned to: the worst RMS phase error at 60 GHz, the long-strap and 1 fF
+rows, the return losses, the band and the coil tolerances. The present order
+ranks third. The two ahead of it (stage22, stage180, stage45, stage11,
+stage90, and stage22, stage90, stage45, stage11, stage180) score within 3
+percent of it, miss the band and coil rows by as much, and would need a new
+floorplan, so we kept the present order. The scan favours the present order,
+because the coils were not retuned for the others. The two smallest bits sit
+between larger stages, as in "60 GHz 5-bit digital controlled phase shifter
+in a digital 40 nm CMOS technology without ultra-thick metals" (section on the
+5-bit phase shifter with a hybrid 180 degree stage).
 
 Coils, wires and lines
 ----------------------
@@ -106,11 +108,12 @@ stage45, stage22, stage11
   coil from each switch drain to vss resonates the off drain node well below
   the band (about 35 GHz for stage11, 45 GHz for stage22, 43 to 47 GHz for
   stage45 at typical, estimated from the extracted drain capacitance at
-  60 GHz). Above that resonance the drain node stays capacitive and changes
-  little over the band, so the switched MIM is partly floated in the
-  reference state and the step rises with frequency about as a delay line
-  does. Their drain resonances sat inside the band in the previous design,
-  where the steps fell with frequency.
+  60 GHz). Above that resonance the drain node is capacitive, so the
+  switched MIM is partly floated in the reference state. The floated part
+  grows slowly with frequency, and the steps fall gently through the band
+  (stage11 from 11.34 degrees at 57 GHz to 10.96 at 64 GHz at typical).
+  With the drain resonances inside the band, as in the previous design,
+  the same bit fell from 14.1 to 9.4 degrees.
 
 The resonance frequencies above are estimates from the capacitance of the
 extracted node at 60 GHz and the coil with its lead; no bench sweeps outside
@@ -119,15 +122,19 @@ extracted node at 60 GHz and the coil with its lead; no bench sweeps outside
 Driver and gate bias
 --------------------
 
-Each pin drives an sg13g2_inv_1 giving g_n, and a second inverter gives g.
-Every switch gate is fed through its own rppd resistor of 5 to 10 kohm. The
-gate time constants are 0.27 to 0.49 ns at typical.
+Each pin drives an sg13g2_inv_4 giving g_n, and a second inv_4 gives g.
+Every switch gate is fed through its own rppd resistor of 3.6 to 10.3 kohm,
+sized for a gate time constant of about 0.5 ns at typical (0.49 ns in the
+small banks, 0.51 and 0.52 ns in bank90). Some lines carry 200 to 400 fF of
+gate, and an inv_1 at slow_cold added enough resistance to leave words moving
+after their 4 ns hold (see the design failures), so the driver uses inv_4.
 
 Only tunnelling current flows into the gates. The switch gate area held on is
-the same in both states of stage180 (15.0 um2), 18.8 um2 in the reference
-state of stage90, and 10.0, 7.0 and 4.1 um2 in the phase states of the 45,
+the same in both states of stage180 (15.0 um2), 27.6 um2 in the reference
+state of stage90, and 13.7, 10.4 and 7.8 um2 in the phase states of the 45,
 22.5 and 11.25 degree bits. The largest word is 7 (b2, b1 and b0 high), with
-54.9 um2 on, just under the 55 um2 of the plan. It draws 17.3 nW at typical.
+74.5 um2 on, more than the 55 um2 of the plan, because the redrawn banks need
+wider switches. It draws 24.9 nW at typical against the limit of 50 nW.
 
 Drawn core
 ----------
@@ -194,23 +201,24 @@ The switch bodies and resistor guard rings are tied to vss inside every bank.
      - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
    * - bank90
      - 24.2 x 32.0
-     - 774
+     - 773
      - in, out at the top; tap_in, tap_out at the sides; gnd1, gnd2, g, g_n, vss at the bottom
    * - bank45
      - 48.7 x 23.1
-     - 1125
+     - 1123
      - n1 to n3 at the top; x1 to x3, gnd_rf, g, g_n, vss at the bottom
    * - bank22
      - 34.8 x 23.1
-     - 804
+     - 803
      - as bank45, with two nodes
    * - bank11
      - 30.8 x 24.1
-     - 742
+     - 740
      - as bank45, with two nodes
 
-The banks take 4479 um2 (the sizes are those that ``make floorplan`` reads
-from the GDS). RF ports are on TopMetal1 and ground returns on Metal5.
+The banks take 4479 um2, as ``signoff run signoff/core.toml`` measures them
+at commit 96b724a; the sizes are the outlines that ``make floorplan`` reads from
+the GDS. RF ports are on TopMetal1 and ground returns on Metal5.
 doc/core.png is drawn from the built GDS by layout/picture.py.
 
 .. image:: core.png
@@ -325,12 +333,10 @@ model may place it.
 Results
 -------
 
-All figures below come from ``signoff run signoff/islaps.toml`` on the
-extracted banks, with the driver and the pin buffers as the kit's transistors,
-at commit a4e105f (the figures are unchanged since f68393c). signoff prints
-these rows as met "on the schematic" because the driver has no layout. The
-same rows from ``signoff run signoff/core.toml`` at that commit are equal and
-are marked extracted there.
+All figures below come from ``signoff run signoff/islaps.toml`` in ``make
+test`` at commit 96b724a, on the extracted banks with the driver and the pin
+buffers as the kit's transistors. The states rows of ``signoff run
+signoff/core.toml`` in the same run are equal to these.
 
 .. list-table::
    :header-rows: 1
@@ -344,134 +350,188 @@ are marked extracted there.
      - fast_cold_cap_low
    * - RMS phase error (deg)
      - 8
-     - 1.05
-     - 3.73
-     - 1.20
-     - 1.98
-     - 3.14
+     - 2.46
+     - 5.92
+     - 1.95
+     - 6.55
+     - 4.67
    * - 180 degree bit over the band (deg)
      - 174 to 186
-     - 177.8 to 181.3
-     - 177.2 to 180.6
-     - 178.4 to 182.8
-     - 178.6 to 183.0
-     - 177.8 to 180.2
+     - 176.6 to 178.6
+     - 176.1 to 177.8
+     - 176.9 to 179.8
+     - 177.2 to 179.9
+     - 176.0 to 178.3
    * - Worst-state loss (dB)
      - 24
-     - 11.01
-     - 12.40
-     - 11.83
-     - 10.31
-     - 11.18
+     - 15.19
+     - 17.74
+     - 15.75
+     - 13.23
+     - 11.75
    * - RMS gain error (dB)
      - 2.5
-     - 0.76
-     - 1.15
-     - 0.87
-     - 0.51
-     - 0.87
+     - 1.54
+     - 1.69
+     - 2.16
+     - 1.65
+     - 1.20
    * - Input return loss (dB)
      - 8
-     - 10.5
-     - 10.6
-     - 11.7
-     - 11.2
-     - 8.7
+     - 13.2
+     - 12.7
+     - 10.0
+     - 12.1
+     - 9.5
    * - Output return loss (dB)
      - 8
-     - 12.3
      - 12.1
-     - 11.6
-     - 13.1
-     - 10.3
+     - 11.3
+     - 12.4
+     - 12.1
+     - 8.8
    * - Bit weight error, transient (%)
      - 50
-     - 5.2
-     - 13.8
-     - 4.7
-     - 3.4
-     - 7.9
+     - 7.7
+     - 16.3
+     - 8.5
+     - 15.3
+     - 9.5
    * - RMS phase error, straps 1.5 times (deg)
      - 8
-     - 1.73
-     - 4.17
-     - 1.77
-     - 2.77
-     - 1.54
+     - 1.75
+     - 6.40
+     - 2.19
+     - 5.50
+     - 3.53
    * - RMS phase error, 1 fF more on every bank port (deg)
      - 8
-     - 3.84
-     - 6.56
-     - 3.85
-     - 1.82
-     - 1.80
-   * - RMS phase error, worst point of the band (deg, stretch)
+     - 2.12
+     - 6.53
+     - 2.52
+     - 5.95
+     - 3.90
+   * - RMS phase error, 2 fF more on every bank port (deg)
      - 8
-     - 10.7
-     - 10.5
-     - 12.3
-     - 12.3
-     - 15.2
+     - 2.38
+     - 7.20
+     - 3.40
+     - 5.64
+     - 3.23
+   * - RMS phase error, worst point of the band (deg)
+     - 10
+     - 11.56
+     - 8.87
+     - 13.74
+     - 17.26
+     - 11.18
+   * - RMS phase error, every coil 5 percent low (deg)
+     - 8
+     - 3.42
+     - 7.63
+     - 3.20
+     - 5.49
+     - 5.07
+   * - RMS phase error, every coil 5 percent high (deg)
+     - 8
+     - 4.62
+     - 4.74
+     - 5.06
+     - 9.56
+     - 6.12
+   * - Least return loss, every coil 5 percent low (dB)
+     - 8
+     - 10.6
+     - 10.1
+     - 12.1
+     - 10.8
+     - 7.8
+   * - Least return loss, every coil 5 percent high (dB)
+     - 8
+     - 11.3
+     - 11.1
+     - 7.6
+     - 8.2
+     - 10.0
 
-The ten fixed-seed mismatch samples at typical give 1.01 to 1.13 degrees RMS
-phase error. The static driver power is 17.3 nW at typical, largest in word 7.
-The slowest word settles within 1 degree in 2.8 ns at typical and 3.5 ns at
-slow_hot, inside the 4 ns that each word is held. Both stretch rows at 60 GHz
-are met. The band row is missed at every corner, worst at a band edge. The
-input return loss at fast_cold_cap_low, 8.7 dB, has the least margin of any
-row.
+Every locked row is met at every corner, and so are the long-strap, 1 fF and
+2 fF rows. The band row is met only at slow_hot. It is worst at 64 GHz, where
+stage90 steps 106.7 degrees at typical and the small bits step low. With
+every coil 5 percent high the RMS phase error at fast_cold is 9.56 degrees,
+and the return loss with the coil tolerance falls to 7.6 to 8.0 dB at three
+points. These stay in signoff/pending with their figures. The ten fixed-seed
+mismatch samples at typical give 2.38 to 2.57 degrees RMS phase error. The
+static driver power is 24.9 nW at typical, largest in word 7. The slowest word
+settles within 1 degree of its small-signal lag in 2.15 ns at typical and 3.02 ns at slow_hot, inside the 4 ns
+that each word is held, and no word is still moving at the end of its hold
+at any corner. The stretch rows on the RMS phase error are missed (6.55
+degrees at fast_cold against 5 at 60 GHz, 11.56 at typical against 6 over
+the band), and the worst loss meets its stretch row of 18 dB with 0.26 dB to
+spare at slow_hot.
 
 Stages alone
 ~~~~~~~~~~~~
 
 ``make stages`` runs each stage between 50 ohm ports at typical, in both
-states, on the extracted banks. The last column is from the same benches with
-``--at bank_load=1``.
+states, on the extracted banks. The figures are from ``signoff sim`` of each
+stage bench at commit 96b724a, and the last column is from the same benches
+with ``--at bank_load=1``. The aim is the step that 1.25 times a delay line's
+slope allows over the band.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
      - Step at 60 GHz (deg)
-     - Step over the band (deg)
+     - Step at 57 / 64 GHz (deg)
+     - Aim over the band (deg)
      - Loss, reference / phase (dB)
      - Match at 60 GHz / over the band (dB)
      - Step moved by 1 fF on every bank port (deg)
    * - stage180
-     - 178.92
-     - 178.35 to 181.41
-     - 3.00 / 3.28
-     - 15.5 / 13.0
-     - -0.01
+     - 177.54
+     - 178.67 / 178.86
+     - 174 to 186 (the bit row)
+     - 3.18 / 3.42
+     - 14.4 / 12.6
+     - -0.15
    * - stage90
-     - 89.55
-     - 80.29 to 108.01
-     - 3.04 / 1.59
-     - 17.6 / 14.6
-     - +1.95
+     - 89.38
+     - 79.81 / 106.72
+     - 84.4 to 97.5
+     - 3.54 / 1.63
+     - 14.5 / 11.9
+     - +1.22
    * - stage45
-     - 44.72
-     - 38.34 to 55.42
-     - 2.06 / 1.95
-     - 21.2 / 21.1
-     - -3.27
+     - 47.53
+     - 51.22 / 44.61
+     - 42.2 to 48.8
+     - 2.13 / 4.21
+     - 18.2 / 13.4
+     - -1.04
    * - stage22
-     - 22.18
-     - 18.76 to 28.11
-     - 1.35 / 1.14
-     - 21.8 / 19.8
-     - -1.62
+     - 22.55
+     - 24.38 / 21.10
+     - 21.1 to 24.4
+     - 1.10 / 1.78
+     - 19.0 / 16.3
+     - -0.69
    * - stage11
-     - 11.17
-     - 9.48 to 13.80
-     - 0.79 / 0.73
-     - 23.5 / 22.0
-     - -1.33
+     - 11.13
+     - 11.34 / 10.96
+     - 10.5 to 12.2
+     - 0.84 / 1.59
+     - 16.7 / 16.4
+     - -0.32
 
-Summed as if they did not interact, these steps give 1.29 degrees RMS phase
-error and 0.75 dB RMS gain error over the 32 states. The cascade gives
-1.05 degrees and 0.76 dB, so interaction between the stages stays within the
-0.7 degree of the plan at typical. It does not at every corner (see below).
+stage11 and stage22 hold their aims, stage22 with no margin at either edge.
+stage45 is 2.4 degrees above its aim at 57 GHz, and stage90 rises 2.6 times
+as fast as a delay line. Both stay in signoff/pending. The small bits now move
+by 0.3 to 1.0 degree for 1 fF on every bank port, against 1.3 to 3.3 before,
+because their drain resonances sit well below the band. Summed as if they did
+not interact, these steps give 1.85 degrees RMS phase error and 1.50 dB RMS
+gain error over the 32 states (``python -m islaps.isolated``). The cascade
+gives 2.46 degrees and 1.54 dB at typical.
 
 Cascade model
 ~~~~~~~~~~~~~
@@ -485,19 +545,20 @@ bench), all on the same extracted banks. State n is predicted as the chain of
 the six lines and of each stage in the state that its bit selects. Its lag
 behind state 0 at 60 GHz is compared with that of the transistors, each
 difference wrapped into (-180, 180], and the RMS over the 32 states is the
-agreement.
+agreement. The model also prints its worst loss and both return losses beside
+those of the transistors, with their differences.
 
 A stage meets its neighbours only at its two RF ports and at vss, and the gates
 are held at DC, so the chain of two-ports is exact up to numerical noise. The
-agreement is 0.02 degree at every corner, against 1.5 degrees at typical. The
-model's RMS phase error and worst loss are held to the specification's limits
-at every corner by the project's own rows model_rms_phase_error and
-model_worst_loss, so a slip in a stage shows in the model's figures as well as
-in the states rows.
-
-The interaction is the RMS phase error of the whole circuit less that predicted
-from the stage steps alone. It grows where the two stages with the weakest
-match, stage180 and stage90, are worst matched.
+agreement therefore checks the cascade itself (the order of the chain, the
+bit map, the line lengths and the reduction), and the project's own row
+model_agreement_tight holds it to 0.1 degree at typical. In the review of
+the drawn core, the stages applied in reverse gave 0.17 degree. What the model adds is interaction_deg, the RMS
+phase error of the whole circuit less that of the isolated stage steps
+summed, which shows how much the stages load one another. The model's RMS
+phase error and worst loss are held to the specification's limits at every
+corner by the rows model_rms_phase_error and model_worst_loss, so a slip in a
+stage shows in the model's figures as well as in the states rows.
 
 .. list-table::
    :header-rows: 1
@@ -509,45 +570,45 @@ match, stage180 and stage90, are worst matched.
      - Interaction (deg)
      - Match of stage180 / stage90 (dB)
    * - typ
-     - 0.016
-     - 1.03
-     - 11.01
-     - -0.24
-     - 15.5 / 17.6
+     - 0.008
+     - 2.46
+     - 15.19
+     - +0.62
+     - 14.4 / 14.5
    * - slow_hot
-     - 0.017
-     - 3.71
-     - 12.40
-     - -1.23
-     - 14.6 / 16.2
+     - 0.009
+     - 5.91
+     - 17.74
+     - -1.37
+     - 13.1 / 13.6
    * - slow_cold
-     - 0.014
-     - 1.19
-     - 11.83
-     - +0.20
-     - 16.5 / 18.1
+     - 0.007
+     - 1.95
+     - 15.75
+     - +0.22
+     - 15.3 / 16.7
    * - fast_cold
-     - 0.017
-     - 1.99
-     - 10.31
-     - +0.07
-     - 16.0 / 18.6
+     - 0.007
+     - 6.55
+     - 13.23
+     - +0.23
+     - 15.6 / 15.7
    * - fast_cold_cap_low
-     - 0.020
-     - 3.15
-     - 11.18
-     - +1.47
-     - 13.2 / 15.1
+     - 0.008
+     - 4.68
+     - 11.75
+     - +1.70
+     - 13.2 / 11.9
 
 All figures are from the model bench in ``signoff run signoff/islaps.toml`` at
-commit a4e105f. At fast_cold_cap_low and slow_hot the interaction is about
-twice the 0.7 degree share of the plan, so it stays listed with the stage match
-in signoff/pending. The rows hold with a margin of 4.3 degrees all the same.
+commit 96b724a. The model's worst loss and return losses differ from the
+transistors' by 0.003 dB or less at every corner. The interaction reaches
+1.7 degrees at fast_cold_cap_low, where stage90 matches only 11.9 dB, about
+twice the 0.7 degree share of the plan, so it stays listed with the stage
+match in signoff/pending.
 
 Noise figure is taken from the model as equal to the loss, since the RF path
-is passive. At 60 GHz at typical it is 8.8 to 11.0 dB over the 32 states, and
-the worst over the band and the corners is 17.8 dB (state 16 at 57 GHz,
-fast_cold_cap_low). The datasheet lists it for every state.
+is passive. The datasheet lists it for every state.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -566,95 +627,54 @@ caught when that row fails.
      - every shunt switch drawn with one finger fewer than its schematic
      - LVS in signoff/core.toml
    * - stage45_coil
-     - the middle drain coil of stage45 entered as 23.95 pH for 239.5 pH
-     - row model_rms_phase_error (11.3 degrees at typical)
+     - the middle drain coil of stage45 entered as 11.70 pH for 117.0 pH
+     - row model_rms_phase_error (17.3 to 22.7 degrees)
    * - stage180_coil
-     - the first high-pass shunt coil of stage180 entered as 11.90 pH for
-       119.0 pH
-     - row bit180_high (206.9 degrees at typical)
+     - the first high-pass shunt coil of stage180 entered as 9.39 pH for
+       93.9 pH
+     - row bit180_high (199.0 to 217.8 degrees)
    * - driver_swap
      - the two inverters of bit 3 wired so that g3 and g3_n swap
-     - row rms_phase_error (128.8 degrees at typical)
+     - row rms_phase_error (127.1 to 127.8 degrees)
 
-The figures in the last column are from ``signoff sim`` of the row's bench at
-typical on a patched copy. In ``signoff run`` at commit a4e105f every fault was
-caught.
+The figures are the range over the five corners in ``signoff run`` at commit
+96b724a, where every fault was caught.
+
+Slips in the reduction
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make slips`` applies each patch in tests/slips/ to a copy of the project and
+runs the tests there. Each patch is a deliberate slip: return_loss_out taken
+from S11, the cascade applied from rf_out, the bit map of the isolated
+prediction swapped, the sign of the loss step flipped and the check of row
+length dropped. In ``make test`` at commit 96b724a every slip was caught by at
+least one test. We know of no slip in that list that the tests miss.
 
 Crossings
 ~~~~~~~~~
 
-Before the corners were closed, the states bench ran once at each crossing of
-the specification's ranges that the locked corners don't hold, with
-``make crossings`` (``signoff sim crossings/islaps.toml states``) on the
-extracted banks at commit f68393c. Every row is met at every crossing, so none
-was added as a corner. The table prints the netlist as "schematic" for the
-same reason as above.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - RMS phase error (deg)
-     - 180 degree bit (deg)
-     - Worst loss (dB)
-     - RMS gain error (dB)
-     - Return loss in / out (dB)
-   * - ss, 85 C, 1.08 V, res and cap wcs
-     - 2.87
-     - 178.3 to 183.0
-     - 12.73
-     - 1.05
-     - 11.0 / 10.8
-   * - ff, 85 C, 1.08 V, all bcs
-     - 2.48
-     - 178.0 to 180.5
-     - 12.45
-     - 1.15
-     - 9.8 / 11.5
-   * - ss, -40 C, 1.32 V, cap bcs
-     - 1.41
-     - 176.9 to 180.0
-     - 10.74
-     - 0.76
-     - 9.3 / 10.9
-   * - tt, cap wcs
-     - 0.61
-     - 178.4 to 183.0
-     - 11.09
-     - 0.69
-     - 12.0 / 12.0
-   * - tt, cap bcs
-     - 1.50
-     - 177.4 to 180.2
-     - 11.50
-     - 0.93
-     - 9.5 / 11.2
-   * - tt, res wcs
-     - 1.04
-     - 177.8 to 181.3
-     - 10.99
-     - 0.76
-     - 10.5 / 12.3
-   * - tt, res bcs
-     - 1.05
-     - 177.9 to 181.3
-     - 11.03
-     - 0.76
-     - 10.5 / 12.3
-
-Before stage180 was centred a degree low, the first crossing put the 180
-degree bit at 186.00 degrees, on its limit. That is why the step was moved.
+The crossings of the specification's ranges that the locked corners don't
+hold (``make crossings``) were last run at commit f68393c, on the previous
+design, and every row was met there. They have not been run on the present
+design, so no figure is given for it.
 
 Open points
 ~~~~~~~~~~~
 
-- stage90 spans 80.3 to 108.0 degrees over the band, against the aim of 84 to
-  96. Three reworks are recorded in the design failures. The band row, a
-  stretch row, is missed at every corner.
-- stage180 and stage90 match 15.5 and 17.6 dB at 60 GHz on the extracted
-  banks, short of the -20 dB stage target of the plan. The port return loss
-  of the cascade is 8.7 dB or more at every corner, but the interaction
-  between the stages reaches 1.5 degrees at fast_cold_cap_low.
-- The small bits move by 1.3 to 3.3 degrees for 1 fF on every bank port, and
-  stage45 the most. Their drain coils sit close to resonance with the
-  extracted drain node.
+- The band row (10 degrees at every corner) is met only at slow_hot, and the
+  worst point is 17.26 degrees at fast_cold. stage90 rises 2.6 times as fast
+  as a delay line, and stage45 sits 2.4 degrees above its aim at 57 GHz.
+  Three attempts are recorded in the design failures.
+- With every coil 5 percent high the RMS phase error at fast_cold is 9.56
+  degrees, and the return loss with the coil tolerance falls to 7.59 dB at
+  slow_cold (5 percent high) and 7.81 dB at fast_cold_cap_low (5 percent
+  low).
+- stage180 and stage90 match 14.4 and 14.5 dB at 60 GHz at typical, short of
+  the -20 dB stage target of the plan, and the interaction reaches 1.7
+  degrees at fast_cold_cap_low.
+- The traces that join coil terminals at a junction are in no netlist (see
+  the floorplan).
+- The worst loss, 17.74 dB at slow_hot, meets its stretch row of 18 dB with
+  0.26 dB to spare, against 12.4 dB for the previous design. We have not
+  split the rise between its causes. In the review, the coils' temperature
+  term alone took the previous design from 12.4 to 13.8 dB.

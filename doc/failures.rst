@@ -270,8 +270,9 @@ What limits the band
   moves with every coil tolerance. stage90's reference state is a resonator
   whose Q is set by the shunt switch's R_on against the shunt coil; its lag
   rises through the band more slowly than the Pi's, and the step spreads
-  from 79.8 to 106.7 degrees at typical. stage45 rises from 44.6 to 51.2
-  degrees, 1.5 times as fast as a delay line.
+  from 79.8 to 106.7 degrees at typical, 2.6 times as fast as a delay line.
+  stage45 falls from 51.2 degrees at 57 GHz to 44.6 at 64 GHz, so its low
+  band edge sits above the 48.8 degrees that the aim allows.
 
 Words still moving at the slow corners
   With the switching bench judging each word against its small-signal lag,

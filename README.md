@@ -21,40 +21,69 @@ b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) -------------------
 The five switch banks are drawn and extracted. Every figure below is
 simulated on the extracted banks, with the driver and pin buffers as the kit's
 transistors, by `signoff run` on signoff/islaps.toml and signoff/core.toml in
-`make test` at commit a4e105f, or predicted by the cascade model of the same
+`make test` at commit 96b724a, or predicted by the cascade model of the same
 run. Each is the worst of the five corners typ, slow_hot, slow_cold, fast_cold
 and fast_cold_cap_low, unless a row names one corner. The banks pass DRC and
-LVS, and both runs end in SIGNOFF PASS.
+LVS. signoff/core.toml ends in SIGNOFF PASS and signoff/islaps.toml in SIGNOFF
+OPEN, because the project's own rows on the band and the coil tolerance and
+the rows of the state register, which is not built yet, are listed in
+signoff/pending.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RMS phase error over 32 states, 60 GHz | at most 8 deg | 3.73 deg (1.05 at typ) | slow_hot | extracted |
-| RMS phase error, 10 mismatch samples | at most 8 deg | 1.13 deg | typ | extracted |
-| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 177.2 to 183.0 deg | slow_hot, fast_cold | extracted |
-| Worst-state insertion loss, 60 GHz | at most 24 dB | 12.4 dB (11.0 at typ) | slow_hot | extracted |
-| RMS gain error, 60 GHz | at most 2.5 dB | 1.15 dB | slow_hot | extracted |
-| Input return loss, 57 to 64 GHz | at least 8 dB | 8.7 dB | fast_cold_cap_low | extracted |
-| Output return loss, 57 to 64 GHz | at least 8 dB | 10.3 dB | fast_cold_cap_low | extracted |
-| Static driver power | at most 50 nW | 17.3 nW | typ | extracted banks, driver from its schematic |
-| Bit weight error at the pins, transient | at most 50 % | 13.8 % (5.2 at typ) | slow_hot | extracted banks, driver from its schematic |
-| Model against transistors | at most 1.5 deg | 0.016 deg | typ | model against extracted |
-| RMS phase error predicted by the model | at most 8 deg | 3.71 deg | slow_hot | model |
-| Worst-state loss predicted by the model | at most 24 dB | 12.4 dB | slow_hot | model |
+| RMS phase error over 32 states, 60 GHz | at most 8 deg | 6.55 deg (2.46 at typ) | fast_cold | extracted |
+| RMS phase error, 10 mismatch samples | at most 8 deg | 2.57 deg | typ | extracted |
+| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 176.0 to 179.9 deg | fast_cold_cap_low, fast_cold | extracted |
+| Worst-state insertion loss, 60 GHz | at most 24 dB | 17.7 dB (15.2 at typ) | slow_hot | extracted |
+| RMS gain error, 60 GHz | at most 2.5 dB | 2.16 dB | slow_cold | extracted |
+| Input return loss, 57 to 64 GHz | at least 8 dB | 9.5 dB | fast_cold_cap_low | extracted |
+| Output return loss, 57 to 64 GHz | at least 8 dB | 8.8 dB | fast_cold_cap_low | extracted |
+| Static driver power | at most 50 nW | 24.9 nW | typ | extracted banks, driver from its schematic |
+| Bit weight error at the pins, transient | at most 50 % | 16.3 % (7.7 at typ) | slow_hot | extracted banks, driver from its schematic |
+| Model against transistors | at most 1.5 deg | 0.008 deg | typ | model against extracted |
+| RMS phase error predicted by the model | at most 8 deg | 6.55 deg | fast_cold | model |
+| Worst-state loss predicted by the model | at most 24 dB | 17.7 dB | slow_hot | model |
 
-Both stretch rows at 60 GHz are met: RMS phase error at most 5 degrees and
-worst loss at most 18 dB. The RMS phase error at the worst point of the band
-(10.5 to 15.2 degrees, at a band edge) misses its printed stretch row. Noise
-figure equals the loss, since the RF path is passive, and is taken from the
-model: 8.8 to 11.0 dB at 60 GHz at typical, and 17.8 dB at worst over the band
-and the corners (state 16 at 57 GHz, fast_cold_cap_low). The open items are
-listed in signoff/pending. The datasheet, built by `make datasheet`, has every
-row with its source, and its plots. The design notes have the per-corner
-figures, each stage alone, the cascade model and the crossings outside the
-locked corners.
+The project's own rows, on the same runs:
+
+| Row | Limit | Worst | Where | Met |
+|---|---|---|---|---|
+| RMS phase error, straps 1.5 times | at most 8 deg | 6.40 deg | slow_hot | yes |
+| RMS phase error, 1 fF more on every bank port | at most 8 deg | 6.53 deg | slow_hot | yes |
+| RMS phase error, 2 fF more on every bank port | at most 8 deg | 7.20 deg | slow_hot | yes |
+| RMS phase error, worst point of 57 to 64 GHz | at most 10 deg | 17.26 deg (11.56 at typ) | fast_cold | no |
+| RMS phase error, every coil 5 % low | at most 8 deg | 7.63 deg | slow_hot | yes |
+| RMS phase error, every coil 5 % high | at most 8 deg | 9.56 deg | fast_cold | no |
+| Return loss, every coil 5 % low | at least 8 dB | 7.81 dB (output) | fast_cold_cap_low | no |
+| Return loss, every coil 5 % high | at least 8 dB | 7.59 dB (input) | slow_cold | no |
+| Model agreement, tight | at most 0.1 deg | 0.008 deg | typ | yes |
+| Words still moving at the end of their hold | 0 | 0 | every corner | yes |
+
+The model agreement is a check of the cascade: the model chains the same
+linear stage netlists that the whole circuit holds, so it agrees to within
+numerical noise unless the chain itself is wrong. What the model adds is
+interaction_deg, the RMS phase error of the whole circuit less that of the
+isolated stage steps, which shows how much the stages load one another (-1.4
+to +1.7 degrees over the corners).
+
+The stretch rows on the RMS phase error are missed (6.55 degrees at 60 GHz
+against 5, and over the band 17.26 against 8 and 11.56 at typical against 6),
+and the worst loss meets its stretch row of 18 dB at 17.7 dB. Noise figure
+equals the loss, since the RF path is passive, and is taken from the model.
+The whole shifter, with its coils as one-turn loops and its lines, takes
+1178 x 335 um (0.395 mm2) in the floorplan, and the five banks 4479 um2. The
+open items are listed in signoff/pending. The datasheet, built by `make
+datasheet`, has every row with its source, and its plots. The design notes
+have the per-corner figures, each stage alone over the band, the floorplan,
+the cascade model and the planted faults.
 
 ![The five banks of the drawn core](doc/core.png)
 
 The picture is drawn from the built GDS by layout/picture.py.
+
+![Floorplan of the shifter](doc/floorplan.png)
+
+The floorplan is drawn by `make floorplan`.
 
 ## Ports
 
