@@ -61,7 +61,7 @@ multiplies the inductance and the resistance of every coil together.
 Leads and straps are ``wire`` instances on TopMetal1: 0.33 pH/um, Q = 15 at
 27 C with TC1RSTM1 (3700 ppm/K), and 0.049 fF/um at each end. Every length is
 taken from the floorplan (below). A line (circuits/line.sp) is a chain of
-50 um T sections of 8.25 pH, 6.65 fF and 8.25 pH; the subcircuit builds 50 to
+50 um T sections of 8.25 pH, 6.65 fF and 8.25 pH. The subcircuit builds 50 to
 400 um in steps of 50 um, and any other length fails the simulation with a
 device whose model does not exist, so a line can't silently come out short.
 
@@ -116,7 +116,7 @@ stage45, stage22, stage11
   the same bit fell from 14.1 to 9.4 degrees.
 
 The resonance frequencies above are estimates from the capacitance of the
-extracted node at 60 GHz and the coil with its lead; no bench sweeps outside
+extracted node at 60 GHz and the coil with its lead. No bench sweeps outside
 57 to 64 GHz.
 
 Driver and gate bias
@@ -217,7 +217,7 @@ The switch bodies and resistor guard rings are tied to vss inside every bank.
      - as bank45, with two nodes
 
 The banks take 4479 um2, as ``signoff run signoff/core.toml`` measures them
-at commit 96b724a; the sizes are the outlines that ``make floorplan`` reads from
+at commit 96b724a. The sizes are the outlines that ``make floorplan`` reads from
 the GDS. RF ports are on TopMetal1 and ground returns on Metal5.
 doc/core.png is drawn from the built GDS by layout/picture.py.
 
@@ -317,7 +317,7 @@ stage90 and 55 um at each of its taps, 133 um at the outer junctions of
 stage45 and 75 um at its middle one, 64 to 71 um at the junctions of stage22
 and stage11, and 15 to 20 um at the stage ports. At 0.33 pH/um and 0.1 fF/um
 they add inductance in series with the coils they join and up to 13 fF at a
-junction; they stay listed in signoff/pending as ``junction_traces`` until the
+junction. They stay listed in signoff/pending as ``junction_traces`` until the
 floorplan places those coils closer or the netlists carry them.
 
 Extraction margin

@@ -257,9 +257,10 @@ Attempt 3: the whole shifter tuned at once
   banks (10.6 degrees RMS at slow_hot before retuning), so every coil was
   retuned on the extracted banks against the floorplan's leads, in three
   sweeps over the stages. The result is the present design. The locked rows
-  and the long-strap, 1 and 2 fF rows are met at every corner; the band row
-  and the coil-high rows are not (figures in the design notes and in
-  signoff/pending).
+  and the long-strap, 1 and 2 fF rows are met at every corner. The band row,
+  the RMS phase error with every coil 5 percent high and three of the four
+  return-loss rows with the coil tolerance are not, and their figures are in
+  the design notes and in signoff/pending.
 
 What limits the band
   The small bits are limited by the switch's R_on C_off (x = w R_on C of
