@@ -9,8 +9,8 @@ XLo2 j2 out vss coil l=91.7p $ mirror of XLo1
 * DRAIN COILS
 * Each resonates its drain node (switch, XCx, wiring and its own ends) near 45 GHz, below the band,
 * as estimated from the extracted drain capacitance at 60 GHz.
-* Above that resonance the drain node stays capacitive with little spread over the band, and the
-* step comes out nearly flat. The coils also hold x1 and x2 at vss.
+* Above that resonance the drain node stays capacitive, and the step falls slowly with frequency
+* instead of steeply as with a resonance inside the band. The coils also hold x1 and x2 at vss.
 XLd1 d1 vss vss coil l=126.9p
 XLd2 d2 vss vss coil l=126.9p
 

@@ -156,7 +156,7 @@ Rule violations on the first builds
   An rppd end pad alone is 0.133 um2 of Metal2, under M2.d, so every pad that
   takes a via gets a patch. TopMetal1 plates 1.61 and 1.635 um apart broke
   TM1.b (1.64 um), the second because Magic rounds the plates of a MIM cell
-  that is an odd number of grid steps wide. A gate lead landing between two
+  that is an odd number of grid steps wide. A gate connection landing between two
   tabs of the gate bar left a Metal2 notch (M2.b).
 
 Unused resistor pad under M2.d
@@ -172,14 +172,14 @@ Bypass gate resistor in the gate strips
 
 First build of the redrawn bank90
   Where the tap riser stands on its own band, its Metal3 ended at the band's
-  edge and left 0.06 um of the Via3 above it uncovered (V3.c1). The shunt gate lead landed
-  between two tabs of the gate bar, as in the first builds, and left a notch
-  (M2.b). The riser's Metal3 now covers the Via3, and the lead moves down to
-  the nearest tab.
+  edge and left 0.06 um of the Via3 above it uncovered (V3.c1). The shunt gate
+  connection landed between two tabs of the gate bar, as in the first builds,
+  and left a notch (M2.b). The riser's Metal3 now covers the Via3, and the gate
+  connection moves down to the nearest tab.
 
-Tap lead down to its MIM
+Tap trace down to its MIM
   The redrawn bank90 first placed each tap MIM under its shunt switch, with a
-  TopMetal1 lead down from the tap riser at mid-height. The lead's fringe to
+  TopMetal1 trace down from the tap riser at mid-height. The trace's fringe to
   the substrate and to the ground strap put 27.4 fF of wiring on each tap,
   1.2 fF more than now. The MIM sits beside the riser on the tap port's own
   TopMetal1, which costs 100 um2 of area.

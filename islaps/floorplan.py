@@ -41,7 +41,7 @@ DIRECTIONS = [(math.cos(k * math.pi / 4), math.sin(k * math.pi / 4)) for k in ra
 # RECIPES
 # A coil end is "node NAME", "port NAME" or "ground". A node is a junction, on the RF axis when it
 # is listed in axis (rf_in side first), and it names the bank ports whose leads join it. A port end
-# is reached by the lead of that port. Coils are placed in the order written, and a coil named in
+# is reached by the wire listed for that port under leads. Coils are placed in the order written, and a coil named in
 # mirror goes with the one it mirrors, as its image about the bank's centre line, with its ends
 # listed in the same order. A strap key with several ports merges them into one at their midpoint.
 # The bank sits below or above the axis, or across it with the axis through the ports named.

@@ -52,7 +52,13 @@ def seconds_of(degrees):
 
 
 CHAIN = model.chain_of(ROOT / model.TOP)
+LINE_LENGTHS = [element[1] for element in CHAIN if element[0] == "line"]
 WEIGHTS = {"stage11": 11.25, "stage22": 22.5, "stage45": 45.0, "stage90": 90.0, "stage180": 180.0}
+
+
+def known_lines(loss_db_per_um=0.0):
+    """A delay line of 0.2 degree per um at 60 GHz for each line length of the top level."""
+    return {length: delay_line(seconds_of(length / 5), loss_db_per_um * length) for length in set(LINE_LENGTHS)}
 
 
 # TOP LEVEL
@@ -71,25 +77,24 @@ def test_broken_path_is_refused():
 # CASCADE OF KNOWN LINES
 
 def test_cascade_of_delay_lines_adds_the_delays():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0), loss_db=0.5),
-             150: delay_line(seconds_of(30.0), loss_db=0.7)}
+    lines = known_lines(loss_db_per_um=0.005)
     stages = {name: (delay_line(seconds_of(30.0), 1.0), delay_line(seconds_of(30.0 + weight), 1.5))
               for name, weight in WEIGHTS.items()}
     predicted = model.predict(CHAIN, lines, stages)
     centre = 6
 
-    # Two 50 um lines, three of 100 um and one of 150 um in the top level.
-    total_deg = 2 * 10.0 + 3 * 20.0 + 30.0 + 5 * 30.0
+    total_deg = sum(LINE_LENGTHS) / 5 + 5 * 30.0
+    line_loss_db = 0.005 * sum(LINE_LENGTHS)
     assert figures.phase_deg(predicted[0].s[centre, 1, 0]) == pytest.approx(figures.wrap_signed(-total_deg), abs=1e-9)
-    assert figures.gain_db(predicted[0].s[centre, 1, 0]) == pytest.approx(-(3 * 0.5 + 0.7 + 5 * 1.0), abs=1e-9)
+    assert figures.gain_db(predicted[0].s[centre, 1, 0]) == pytest.approx(-(line_loss_db + 5 * 1.0), abs=1e-9)
     assert np.allclose(model.lags_at(predicted, centre), np.arange(32) * 11.25, atol=1e-9)
-    assert figures.gain_db(predicted[31].s[centre, 1, 0]) == pytest.approx(-(3 * 0.5 + 0.7 + 5 * 1.5), abs=1e-9)
+    assert figures.gain_db(predicted[31].s[centre, 1, 0]) == pytest.approx(-(line_loss_db + 5 * 1.5), abs=1e-9)
     bit180 = figures.lag_deg(figures.phase_deg(predicted[0].s[:, 1, 0]), figures.phase_deg(predicted[16].s[:, 1, 0]))
     assert np.allclose(bit180, 180 * BAND_HZ / 60e9, atol=1e-9)
 
 
 def test_cascade_catches_a_sign_slip_in_a_stage():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0)), 150: delay_line(seconds_of(30.0))}
+    lines = known_lines()
     stages = {name: (delay_line(0.0), delay_line(seconds_of(weight))) for name, weight in WEIGHTS.items()}
     stages["stage45"] = (delay_line(0.0), delay_line(seconds_of(-45.0)))
     lags = model.lags_at(model.predict(CHAIN, lines, stages), 6)
@@ -100,7 +105,7 @@ def test_cascade_catches_a_sign_slip_in_a_stage():
 # ORDER
 
 def test_swapped_stage_order_changes_the_result():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0)), 150: delay_line(seconds_of(30.0))}
+    lines = known_lines()
     stages = {name: (l_section(60e-12 + 10e-12 * index, 20e-15), l_section(150e-12 + 10e-12 * index, 60e-15))
               for index, name in enumerate(WEIGHTS)}
     swapped = list(CHAIN)
@@ -113,7 +118,7 @@ def test_swapped_stage_order_changes_the_result():
 
 
 def test_cascade_is_the_abcd_product_from_rf_in():
-    sections = {"line": {50: (120e-12, 45e-15), 100: (80e-12, 30e-15), 150: (100e-12, 38e-15)}}
+    sections = {"line": {length: (60e-12 + 0.4e-12 * length, 15e-15 + 0.2e-15 * length) for length in set(LINE_LENGTHS)}}
     sections.update({name: ((60e-12 + 10e-12 * index, 20e-15), (150e-12 + 10e-12 * index, 60e-15 + 5e-15 * index))
                      for index, name in enumerate(WEIGHTS)})
     lines = {length: l_section(*values) for length, values in sections["line"].items()}
@@ -134,7 +139,7 @@ def test_cascade_is_the_abcd_product_from_rf_in():
 # AGREEMENT
 
 def test_agreement_of_a_known_offset():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0)), 150: delay_line(seconds_of(30.0))}
+    lines = known_lines()
     stages = {name: (l_section(60e-12, 20e-15), l_section(150e-12, 60e-15)) for name in WEIGHTS}
     predicted = model.predict(CHAIN, lines, stages)
     values, _ = model.model_figures(CHAIN, lines, stages, predicted)
@@ -162,7 +167,7 @@ def test_deck_takes_cells_from_the_netlist_and_the_rest_by_full_path():
 # MODEL AGAINST TRANSISTORS
 
 def test_loss_and_match_of_model_and_transistors():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0)), 150: delay_line(seconds_of(30.0))}
+    lines = known_lines()
     stages = {name: (l_section(20e-12, 8e-15), l_section(30e-12, 12e-15)) for name in WEIGHTS}
     predicted = model.predict(CHAIN, lines, stages)
     transistors = [network.copy() for network in predicted]
@@ -194,7 +199,7 @@ def test_loss_and_match_of_model_and_transistors():
 
 
 def test_printed_names_of_the_model():
-    lines = {50: delay_line(seconds_of(10.0)), 100: delay_line(seconds_of(20.0)), 150: delay_line(seconds_of(30.0))}
+    lines = known_lines()
     stages = {name: (l_section(60e-12, 20e-15), l_section(150e-12, 60e-15)) for name in WEIGHTS}
     values, _ = model.model_figures(CHAIN, lines, stages, model.predict(CHAIN, lines, stages))
     assert list(values)[:17] == [
