@@ -256,31 +256,11 @@ Wire inductance
 
 Magic extracts no inductance, so the inductance of the wiring around a bank
 would be in no netlist. Every stage carries it as ``wire`` instances, which
-stay in the extracted runs. Each length is the floorplan's routed path from the
-devices in the bank to the port, then to the coil terminal, the junction or
-the edge of the ground plane:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stage
-     - Port leads (um)
-     - Ground straps (um)
-   * - stage180
-     - in 26.1, out 24.5; a1, a2 11.0; b1 17.0, b2 15.6
-     - gnd1, gnd2 12.6
-   * - stage90
-     - in, out 12.3; tap_in, tap_out 11.9
-     - gnd1, gnd2 11.6
-   * - stage45
-     - n1 to n3 10.2; x1, x3 6.9, x2 59.3
-     - gnd_rf 31.6
-   * - stage22
-     - n1, n2 10.0; x1, x2 9.0
-     - gnd_rf 25.0
-   * - stage11
-     - n1, n2 10.0; x1, x2 11.5
-     - gnd_rf 21.0
+stay in the extracted runs: the junction traces between coil terminals, the
+leads from the bank ports and the ground straps. Each length is the wire's
+path in the floorplan (below), plus the routed length inside the bank from a
+port to the nearest transistor or MIM of its net. ``make floorplan`` prints
+every length beside the one in the netlist.
 
 Each small bank has one ground port, gnd_rf, which carries the currents of all
 its shunt branches, so one strap models it. The strap lengths are written as
@@ -292,16 +272,42 @@ strap 1.5 times its floorplan length. Note that a port must never be named
 Floorplan
 ~~~~~~~~~
 
-``make floorplan`` (islaps/floorplan.py) places the banks from their GDS and
-the coils as one-turn TopMetal2 loops, 3 um wide with a 6 um gap between the
-terminals and 10 um of keep-out, each radius from its inductance as in
-circuits/coil.sp. Series coils of a stage sit on one side of the RF axis and
-shunt coils on the other or beside them, each pair of mirror coils as images
-about the bank's centre line. A per-stage recipe in the module says which coil
-joins which bank port, junction or ground. ``python -m islaps.floorplan
---check``, part of ``make test``, fails when a lead or strap of a stage
-netlist differs from the floorplan by more than 1 um, and when a line of the
-top level is shorter than its gap.
+The floorplan is placed by hand from a table at the top of
+islaps/floorplan.py. For each stage the table gives its origin on the
+shifter, the centre, rotation and mirroring of the bank, the centre of each
+loop and the direction its terminals face, keyed by the coil's instance name,
+the points of named junctions, keyed by netlist node, and waypoints for a wire
+that does not run straight. For the top level it gives rf_in, rf_out and the
+waypoints of the lines. Outlines, port positions and the routed lengths
+inside the banks come from the bank GDS, read with KLayout.
+
+Each coil is a one-turn TopMetal2 loop, 3 um wide, whose mean radius r comes
+from its inductance by the fixed-point steps of circuits/coil.sp, so the
+inductance includes the stubs. Two 3 um stubs, 6 um apart, run from the ring
+to the edge of the keep-out at r + 11.5 um, where the terminals sit 4.5 um
+either side of the facing direction. Seen along the facing, pin a is on the
+left and pin b on the right, unless the table swaps them. The Metal1 plane
+fills the floorplan except under the keep-outs and the banks, so a coil pin
+on vss lands on the plane with no wire.
+
+A node of a stage netlist is placed by a junction point of the table, a bank
+port or a coil terminal. Each ``wire`` runs straight between its two nodes or
+through its waypoints. A strap runs from its bank port to the nearest edge of
+the plane, which comes up to the outline, so it is its length inside the bank
+unless the table routes it. ``python -m islaps.floorplan --check``, part of
+``make test``, fails on any of these:
+
+- A wire or a line whose written length differs from the floorplan by more
+  than 1 um.
+- A wire whose node has no position.
+- Two placed things on one node more than 1 um apart, which is a trace that
+  the netlist lacks.
+- Two rings closer than 10 um, or a keep-out over a bank outline or a line.
+- A strap whose length is not written as ``N*strap``, or another wire whose
+  length is.
+
+A missing GDS, label or netlist stops the check with an error, which fails
+``make test`` as well.
 
 .. image:: floorplan.png
 

@@ -3,134 +3,45 @@ import io
 import math
 import re
 import sys
+from collections import namedtuple
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
-import numpy as np
 from scipy.optimize import brentq
-
-from .model import chain_of
-from .touchstone import BadResult
 
 
 class FloorplanError(Exception):
     pass
 
 
+# PLACEMENT
+# Written by hand, in um, with the RF path running towards +x. Each stage has an origin on the
+# shifter, from which its own points are taken, and the top level has rf_in, rf_out and waypoints.
+#   bank       (x, y, rotation) of the outline's centre, the rotation counterclockwise in degrees,
+#              with "mirror" added to flip the GDS about its horizontal centre line first
+#   loops      (x, y, facing) of each coil's centre, the facing in degrees from +x towards the
+#              terminals; seen along the facing, pin a is on the left and pin b on the right, or
+#              the other way round with "swap" added
+#   junctions  points by netlist node
+#   waypoints  corners of a wire or line that does not run straight, from its first node (a strap
+#              from its bank port)
+PLACEMENT = {}
+
+
 # PHYSICAL RULES
 MU0_PH_PER_UM = 1.2566
 SECTION_RADIUS_UM = 1.34  # equivalent radius of a 3 x 3 um TopMetal2 section
-RING_WIDTH_UM = 3.0
-TERMINAL_GAP_UM = 6.0
-KEEPOUT_UM = 10.0
-CLEARANCE_UM = 10.0
-LINE_WIDTH_UM = 8.0
-LEAD_WIDTH_UM = 3.0
-LINE_STEP_UM = 50.0
-PLANE_MARGIN_UM = 10.0
+FIXED_POINT_START_UM = 50.0
 FIXED_POINT_STEPS = 8
-
-ARM_OFFSET_UM = (TERMINAL_GAP_UM + RING_WIDTH_UM) / 2
-BAND_UM = LINE_WIDTH_UM / 2
-AXIS_CLEAR_UM = BAND_UM + CLEARANCE_UM
-DBU_UM = 0.001
-DIRECTIONS = [(math.cos(k * math.pi / 4), math.sin(k * math.pi / 4)) for k in range(8)]
-
-
-# RECIPES
-# A coil end is "node NAME", "port NAME" or "ground". A node is a junction, on the RF axis when it
-# is listed in axis (rf_in side first), and it names the bank ports whose leads join it. A port end
-# is reached by the wire listed for that port under leads. Coils are placed in the order written, and a coil named in
-# mirror goes with the one it mirrors, as its image about the bank's centre line, with its ends
-# listed in the same order. A strap key with several ports merges them into one at their midpoint.
-# The bank sits below or above the axis, or across it with the axis through the ports named.
-RECIPES = {
-    "stage180": {
-        "bank": "bank180",
-        "place": "across in out",
-        "axis": ["in", "out"],
-        "nodes": {"in": ["in"], "out": ["out"]},
-        "coils": {
-            "Xlow": ("port a1", "port a2", "below"),
-            "Xhigh1": ("port b1", "ground", "above"),
-            "Xhigh2": ("port b2", "ground", "above"),
-            "Xport_in": ("node in", "ground", "below"),
-            "Xport_out": ("node out", "ground", "below"),
-        },
-        "mirror": {"Xhigh2": "Xhigh1", "Xport_out": "Xport_in"},
-        "leads": {"in": "Xlead_in", "out": "Xlead_out", "a1": "Xlead_a1", "a2": "Xlead_a2",
-                  "b1": "Xlead_b1", "b2": "Xlead_b2"},
-        "straps": {"gnd1": "Xstrap1", "gnd2": "Xstrap2"},
-    },
-    "stage11": {
-        "bank": "bank11",
-        "place": "below",
-        "axis": ["in", "j1", "j2", "out"],
-        "nodes": {"j1": ["n1"], "j2": ["n2"]},
-        "coils": {
-            "XLs1": ("node j1", "node j2", "above"),
-            "XLo1": ("node in", "node j1", "above"),
-            "XLo2": ("node j2", "node out", "above"),
-            "XLd1": ("port x1", "ground", "below"),
-            "XLd2": ("port x2", "ground", "below"),
-        },
-        "mirror": {"XLo2": "XLo1", "XLd2": "XLd1"},
-        "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "x1": "Xlead_x1", "x2": "Xlead_x2"},
-        "straps": {"gnd_rf": "Xstrap"},
-    },
-    "stage45": {
-        "bank": "bank45",
-        "place": "below",
-        "axis": ["in", "j1", "j2", "j3", "out"],
-        "nodes": {"j1": ["n1"], "j2": ["n2"], "j3": ["n3"]},
-        "coils": {
-            "XLs1": ("node j1", "node j2", "above"),
-            "XLs2": ("node j2", "node j3", "above"),
-            "XLo1": ("node in", "node j1", "above"),
-            "XLo2": ("node j3", "node out", "above"),
-            "XLd1": ("port x1", "ground", "below"),
-            "XLd3": ("port x3", "ground", "below"),
-            "XLd2": ("port x2", "ground", "below"),
-        },
-        "mirror": {"XLs2": "XLs1", "XLo2": "XLo1", "XLd3": "XLd1"},
-        "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "n3": "Xlead_n3",
-                  "x1": "Xlead_x1", "x2": "Xlead_x2", "x3": "Xlead_x3"},
-        "straps": {"gnd_rf": "Xstrap"},
-    },
-    "stage22": {
-        "bank": "bank22",
-        "place": "below",
-        "axis": ["in", "j1", "j2", "out"],
-        "nodes": {"j1": ["n1"], "j2": ["n2"]},
-        "coils": {
-            "XLs1": ("node j1", "node j2", "above"),
-            "XLo1": ("node in", "node j1", "above"),
-            "XLo2": ("node j2", "node out", "above"),
-            "XLd1": ("port x1", "ground", "below"),
-            "XLd2": ("port x2", "ground", "below"),
-        },
-        "mirror": {"XLo2": "XLo1", "XLd2": "XLd1"},
-        "leads": {"n1": "Xlead_n1", "n2": "Xlead_n2", "x1": "Xlead_x1", "x2": "Xlead_x2"},
-        "straps": {"gnd_rf": "Xstrap"},
-    },
-    "stage90": {
-        "bank": "bank90",
-        "place": "below",
-        "axis": ["in", "out"],
-        "nodes": {"in": ["in"], "out": ["out"], "tap_in": ["tap_in"], "tap_out": ["tap_out"]},
-        "coils": {
-            "Xseries": ("node in", "node out", "above"),
-            "Xshunt_in": ("node in", "node tap_in", "below"),
-            "Xshunt_out": ("node out", "node tap_out", "below"),
-            "Xdrain_in": ("node tap_in", "ground", "below"),
-            "Xdrain_out": ("node tap_out", "ground", "below"),
-        },
-        "mirror": {"Xshunt_out": "Xshunt_in", "Xdrain_out": "Xdrain_in"},
-        "leads": {"in": "Xlead_in", "out": "Xlead_out", "tap_in": "Xlead_tap_in", "tap_out": "Xlead_tap_out"},
-        "straps": {"gnd1": "Xstrap1", "gnd2": "Xstrap2"},
-    },
-}
+RING_WIDTH_UM = 3.0
+STUB_PITCH_UM = 9.0  # 3 um stubs, 6 um apart
+KEEPOUT_UM = 10.0
+RING_GAP_UM = 10.0
+LINE_WIDTH_UM = 8.0
+TRACE_WIDTH_UM = 3.0
+PLANE_MARGIN_UM = 10.0
+TOLERANCE_UM = 1.0
 
 
 # LOOP RADIUS
@@ -151,70 +62,51 @@ def loop_radius_um(inductance_ph):
 
 
 def fixed_point_radius_um(inductance_ph, steps=FIXED_POINT_STEPS):
-    """The same radius by the fixed-point steps of a SPICE parameter chain, from a log term of 3."""
-    radius = inductance_ph / MU0_PH_PER_UM / 3
+    """The same radius by the parameter chain of circuits/coil.sp, which the floorplan draws."""
+    if not inductance_ph > 0:
+        raise FloorplanError(f"a loop needs a positive inductance, got {inductance_ph} pH")
+    radius = FIXED_POINT_START_UM
     for _ in range(steps):
-        radius = inductance_ph / (MU0_PH_PER_UM * (math.log(8 * radius / SECTION_RADIUS_UM) - 2))
+        radius = inductance_ph / (MU0_PH_PER_UM * max(math.log(8 * radius / SECTION_RADIUS_UM) - 2, 0.5))
     return radius
 
 
 # NETLISTS
-
-@dataclass
-class Instance:
-    name: str
-    nodes: list
-    cell: str
-    parameters: dict
+Instance = namedtuple("Instance", "name nodes cell parameters")
+Cell = namedtuple("Cell", "name pins instances")
+StageNetlist = namedtuple("StageNetlist", "name path pins ground bank coils wires")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
-@dataclass
-class Cell:
-    name: str
-    pins: list
-    instances: list
-    path: Path
-
-
-def spice_lines(path):
-    """Logical lines of a SPICE file, continuations joined and comments dropped."""
-    path = Path(path)
-    if not path.is_file():
+def cell_of(path, name):
+    """One subcircuit of a SPICE file, continuations joined and comments dropped."""
+    if not Path(path).is_file():
         raise FloorplanError(f"{path}: no such netlist")
     lines = []
-    for raw in path.read_text().splitlines():
+    for raw in Path(path).read_text().splitlines():
         text = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
+        if text.startswith("+") and not lines:
+            raise FloorplanError(f"{path}: continuation before any line")
         if text.startswith("+"):
-            if not lines:
-                raise FloorplanError(f"{path}: continuation before any line")
             lines[-1] += " " + text[1:]
-        else:
+        elif text and not text.startswith("*"):
             lines.append(text)
-    return lines
-
-
-def subcircuits(path):
     cells, current = {}, None
-    for line in spice_lines(path):
+    for line in lines:
         words = re.findall(r"\S+=\{[^}]*\}|\S+", line)
-        head = words[0].lower()
-        if head == ".subckt":
-            current = Cell(words[1], [word for word in words[2:] if "=" not in word], [], Path(path))
-            cells[words[1]] = current
-        elif head == ".ends":
+        nodes = [word for word in words[1:] if "=" not in word]
+        if words[0].lower() == ".subckt":
+            current = cells[words[1]] = Cell(words[1], nodes[1:], [])
+        elif words[0].lower() == ".ends":
             current = None
-        elif current is not None and head.startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        elif current is not None and words[0].lower().startswith("x"):
             if not nodes:
                 raise FloorplanError(f"{path}: {words[0]} names no cell")
+            parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             current.instances.append(Instance(words[0], nodes[:-1], nodes[-1], parameters))
-    return cells
-
-
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    if name not in cells:
+        raise FloorplanError(f"{path}: no subcircuit {name}")
+    return cells[name]
 
 
 def inductance_ph(text, where):
@@ -224,96 +116,63 @@ def inductance_ph(text, where):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0) / 1e-12
 
 
-def length_um(text, where):
-    match = re.fullmatch(r"\{?\s*([0-9]*\.?[0-9]+)\s*(?:\*\s*strap\s*)?\}?", text.strip())
+def written_length(instance, where):
+    """Length in um and whether it is written as N*strap."""
+    if "length" not in instance.parameters:
+        raise FloorplanError(f"{where}: {instance.name} has no length=")
+    match = re.fullmatch(r"\{?\s*([0-9]*\.?[0-9]+)\s*(\*\s*strap\s*)?\}?", instance.parameters["length"].strip())
     if not match:
-        raise FloorplanError(f"{where}: cannot take a number from length={text}")
-    return float(match[1])
+        raise FloorplanError(f"{where}: {instance.name} has no number in length={instance.parameters['length']}")
+    return float(match[1]), match[2] is not None
 
 
-@dataclass
-class StageNetlist:
-    name: str
-    path: Path
-    pins: list
-    bank: str
-    bank_nets: dict
-    ground: str
-    coils: dict
-    wires: dict
-
-
-def read_stage_netlist(folder, stage, bank_pins):
-    """Coils, wires and the bank of one stage, in the three-pin style of coil.sp and wire."""
+def read_stage(folder, stage):
+    """Bank, coils and wires of one stage, coils and wires with three pins (a b vss)."""
     path = Path(folder) / f"{stage}.sp"
-    cells = subcircuits(path)
-    if stage not in cells:
-        raise FloorplanError(f"{path}: no subcircuit {stage}")
-    cell = cells[stage]
+    cell = cell_of(path, stage)
     coils, wires, banks, grounds = {}, {}, [], set()
     for instance in cell.instances:
-        where = f"{path}: {instance.name}"
+        if instance.cell in ("coil", "wire"):
+            if len(instance.nodes) != 3:
+                raise FloorplanError(f"{path}: {instance.name} has {len(instance.nodes)} pins, "
+                                     f"a {instance.cell} takes three (a b vss)")
+            grounds.add(instance.nodes[2])
         if instance.cell == "coil":
-            if len(instance.nodes) != 3:
-                raise FloorplanError(f"{where} has {len(instance.nodes)} pins, a coil takes three (a b vss)")
             if "l" not in instance.parameters:
-                raise FloorplanError(f"{where} has no l=")
-            coils[instance.name] = (tuple(instance.nodes[:2]), inductance_ph(instance.parameters["l"], where))
-            grounds.add(instance.nodes[2])
+                raise FloorplanError(f"{path}: {instance.name} has no l=")
+            coils[instance.name] = (instance.nodes[:2], inductance_ph(instance.parameters["l"], path))
         elif instance.cell == "wire":
-            if len(instance.nodes) != 3:
-                raise FloorplanError(f"{where} has {len(instance.nodes)} pins, a wire takes three (a b vss)")
-            if "length" not in instance.parameters:
-                raise FloorplanError(f"{where} has no length=")
-            wires[instance.name] = (tuple(instance.nodes[:2]), length_um(instance.parameters["length"], where))
-            grounds.add(instance.nodes[2])
+            wires[instance.name] = (instance.nodes[:2], *written_length(instance, path))
         elif instance.cell.startswith("bank"):
             banks.append(instance)
-    if len(banks) != 1:
-        raise FloorplanError(f"{path}: {stage} holds {len(banks)} banks, expected one")
-    bank = banks[0]
-    pins = bank_pins.get(bank.cell)
-    if pins is None:
-        raise FloorplanError(f"{path}: {bank.name} is a {bank.cell}, which no recipe places")
-    if len(pins) != len(bank.nodes):
-        raise FloorplanError(f"{path}: {bank.name} has {len(bank.nodes)} nodes, {bank.cell} has {len(pins)} ports")
-    if len(grounds) != 1:
-        raise FloorplanError(f"{path}: coils and wires of {stage} name {len(grounds)} ground nets, expected one")
-    return StageNetlist(stage, path, cell.pins, bank.cell, dict(zip(pins, bank.nodes)), grounds.pop(), coils, wires)
+    if len(banks) != 1 or len(grounds) != 1:
+        raise FloorplanError(f"{path}: {stage} holds {len(banks)} banks and its coils and wires name "
+                             f"{len(grounds)} ground nets, expected one of each")
+    return StageNetlist(stage, path, cell.pins, grounds.pop(), banks[0], coils, wires)
+
+
+def read_chain(top, placement):
+    """Lines and stages of the RF path from rf_in to rf_out."""
+    steps = {}
+    for instance in cell_of(top, Path(top).stem).instances:
+        if instance.cell == "line" or instance.cell.startswith("stage"):
+            if instance.cell != "line" and instance.cell not in placement:
+                raise FloorplanError(f"{top}: {instance.name} is a {instance.cell}, which the placement lacks")
+            steps[instance.nodes[0]] = instance
+    chain, node = [], "rf_in"
+    while node != "rf_out":
+        if node not in steps:
+            raise FloorplanError(f"{top}: the RF path breaks at {node}")
+        chain.append(steps.pop(node))
+        node = chain[-1].nodes[1]
+    kinds = [instance.cell == "line" for instance in chain]
+    if not (kinds[0] and kinds[-1]) or any(a == b for a, b in zip(kinds, kinds[1:])):
+        raise FloorplanError(f"{top}: the RF path must run line, stage, line and so on to a line")
+    return chain
 
 
 # BANKS
-
-@dataclass
-class Port:
-    name: str
-    x: float
-    y: float
-    edge: str
-    inside: float
-
-
-@dataclass
-class Bank:
-    name: str
-    box: tuple
-    ports: dict
-    notes: list = field(default_factory=list)
-
-    @property
-    def area(self):
-        x1, y1, x2, y2 = self.box
-        return (x2 - x1) * (y2 - y1)
-
-    def moved(self, dx, dy, mirror=False):
-        flip = {"top": "bottom", "bottom": "top", "left": "left", "right": "right"}
-        sign = -1 if mirror else 1
-        x1, y1, x2, y2 = self.box
-        ys = sorted((sign * y1 + dy, sign * y2 + dy))
-        ports = {name: Port(name, port.x + dx, sign * port.y + dy, flip[port.edge] if mirror else port.edge,
-                            port.inside) for name, port in self.ports.items()}
-        return Bank(self.name, (x1 + dx, ys[0], x2 + dx, ys[1]), ports, self.notes)
-
+Bank = namedtuple("Bank", "name box ports inside")
 
 # A device body is the bounding box of its generated cell, guard ring included. Resistors, gates
 # and bodies carry no RF current, so only the drain and source of a switch and both plates of a MIM
@@ -332,900 +191,345 @@ def device_nets(instance, where):
     raise FloorplanError(f"{where}: {instance.name} is a {instance.cell}, not a transistor, MIM or resistor")
 
 
-def snap(box, x, y):
-    """Nearest point of the outline and the edge it lies on."""
-    x1, y1, x2, y2 = box
-    edges = {"left": x - x1, "right": x2 - x, "bottom": y - y1, "top": y2 - y}
-    edge = min(edges, key=edges.get)
-    point = {"left": (x1, y), "right": (x2, y), "bottom": (x, y1), "top": (x, y2)}[edge]
-    return point, edge, edges[edge]
-
-
-def box_distance(box, x, y):
-    x1, y1, x2, y2 = box
-    return max(x1 - x, 0.0, x - x2) + max(y1 - y, 0.0, y - y2)
-
-
-def read_bank(layout_folder, bank_folder, name, port_groups):
-    """Outline, port positions and the routed length inside the bank for each port group."""
+def read_bank(layout_folder, bank_folder, name):
+    """Outline and ports, and for every port that reaches a device the routed length inside."""
     gds = Path(layout_folder) / f"{name}.gds"
     if not gds.is_file():
         raise FloorplanError(f"{gds}: no layout, run make layout")
     netlist_path = Path(bank_folder) / f"{name}.sp"
-    cells = subcircuits(netlist_path)
-    if name not in cells:
-        raise FloorplanError(f"{netlist_path}: no subcircuit {name}")
-    netlist = cells[name]
-
+    netlist = cell_of(netlist_path, name)
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
     if cell is None:
         raise FloorplanError(f"{gds}: no cell {name}")
-    outline = cell.dbbox()
-    box = (outline.left, outline.bottom, outline.right, outline.top)
+    box = (cell.dbbox().left, cell.dbbox().bottom, cell.dbbox().right, cell.dbbox().top)
 
     # LABELS
     labels = {}
     for layer in layout.layer_indexes():
         for shape in cell.shapes(layer).each():
             if shape.is_text():
-                text = shape.dtext
-                labels.setdefault(text.string, (text.x, text.y))
-    for pin in netlist.pins:
-        if pin not in labels:
-            raise FloorplanError(f"{gds}: no label for port {pin} of {name}")
+                labels.setdefault(shape.dtext.string, (shape.dtext.x, shape.dtext.y))
 
     # DEVICE BODIES
     placed = {}
     for instance in cell.each_inst():
-        label = instance.property(61)
-        if label is not None:
+        if instance.property(61) is not None:
             bounds = instance.dbbox()
-            placed[str(label).lower()] = (bounds.left, bounds.bottom, bounds.right, bounds.top)
+            placed[str(instance.property(61)).lower()] = (bounds.left, bounds.bottom, bounds.right, bounds.top)
     bodies = []
     for instance in netlist.instances:
         nets = device_nets(instance, netlist_path)
-        if not nets:
-            continue
-        key = instance.name[1:].lower()
-        if key not in placed:
+        if nets and instance.name[1:].lower() not in placed:
             raise FloorplanError(f"{gds}: no device {instance.name[1:]} of {netlist_path}")
-        bodies.append((nets, placed[key]))
+        if nets:
+            bodies.append((nets, placed[instance.name[1:].lower()]))
 
     # PORTS
-    ports, notes = {}, []
-    for group in port_groups:
-        names = group.split()
-        for port in names:
-            if port not in netlist.pins:
-                raise FloorplanError(f"{netlist_path}: {name} has no port {port}")
-        x = sum(labels[port][0] for port in names) / len(names)
-        y = sum(labels[port][1] for port in names) / len(names)
-        (px, py), edge, depth = snap(box, x, y)
-        if depth > 1.0:
-            raise FloorplanError(f"{gds}: port {group} of {name} lies {depth:.2f} um inside the outline")
-        if len(names) > 1:
-            spread = max(abs(labels[a][0] - labels[b][0]) + abs(labels[a][1] - labels[b][1])
-                         for a in names for b in names)
-            notes.append(f"{name}: {', '.join(names)} taken as one port at their midpoint, "
-                         f"their labels {spread:.1f} um apart")
-        nets = set(names)
-        reach = [box_distance(body, px, py) for body_nets, body in bodies if body_nets & nets]
-        if not reach:
-            raise FloorplanError(f"{netlist_path}: port {group} of {name} reaches no transistor or MIM")
-        ports[group] = Port(group, px, py, edge, min(reach))
-    return Bank(name, box, ports, notes)
+    # A label is moved onto the nearest edge of the outline, where the port's trace leaves.
+    ports, inside = {}, {}
+    for pin in netlist.pins:
+        if pin not in labels:
+            raise FloorplanError(f"{gds}: no label for port {pin} of {name}")
+        x, y = labels[pin]
+        depth, point = min((x - box[0], (box[0], y)), (box[2] - x, (box[2], y)), (y - box[1], (x, box[1])),
+                           (box[3] - y, (x, box[3])))
+        if depth > TOLERANCE_UM:
+            raise FloorplanError(f"{gds}: port {pin} of {name} lies {depth:.2f} um inside the outline")
+        ports[pin] = point
+        reach = [max(x1 - point[0], 0.0, point[0] - x2) + max(y1 - point[1], 0.0, point[1] - y2)
+                 for nets, (x1, y1, x2, y2) in bodies if pin in nets]
+        inside[pin] = min(reach) if reach else None
+    return Bank(name, box, ports, inside)
 
 
-def bank_pins(folder, names):
-    pins = {}
-    for name in names:
-        path = Path(folder) / f"{name}.sp"
-        cells = subcircuits(path)
-        if name not in cells:
-            raise FloorplanError(f"{path}: no subcircuit {name}")
-        pins[name] = cells[name].pins
-    return pins
+# GEOMETRY
+
+def shifted(point, origin):
+    return point[0] + origin[0], point[1] + origin[1]
 
 
-# ROUTES
-# A route is rectilinear and turns around the rectangle of its own bank. One rectangle can only
-# force a detour when it spans the whole box of the two ends in one direction.
-
-def route_length(px, py, tx, ty, rect):
-    px, py, tx, ty = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (px, py, tx, ty)))
-    direct = np.abs(px - tx) + np.abs(py - ty)
-    x1, y1, x2, y2 = rect
-    left, right = np.minimum(px, tx), np.maximum(px, tx)
-    low, high = np.minimum(py, ty), np.maximum(py, ty)
-    across_x = (x1 < left) & (x2 > right) & (y1 < high) & (y2 > low)
-    across_y = (y1 < low) & (y2 > high) & (x1 < right) & (x2 > left)
-    detour = np.where(across_x, 2 * np.minimum(left - x1, x2 - right), 0.0)
-    detour = detour + np.where(across_y, 2 * np.minimum(low - y1, y2 - high), 0.0)
-    return direct + detour
+def path_length(points):
+    return sum(math.dist(a, b) for a, b in zip(points, points[1:]))
 
 
-def crosses_box(a, b, rect):
-    """Whether an axis-parallel segment runs through the inside of the rectangle."""
-    x1, y1, x2, y2 = rect
-    low_x, high_x = sorted((a[0], b[0]))
-    low_y, high_y = sorted((a[1], b[1]))
-    overlap_x = min(high_x, x2) - max(low_x, x1)
-    overlap_y = min(high_y, y2) - max(low_y, y1)
-    if low_y == high_y:
-        return y1 < low_y < y2 and overlap_x > 1e-9
-    if low_x == high_x:
-        return x1 < low_x < x2 and overlap_y > 1e-9
-    return overlap_x > 1e-9 and overlap_y > 1e-9
+def strip_distance(point, a, b, width):
+    """Distance from a point to a straight strip with square ends."""
+    span = math.dist(a, b)
+    if span == 0:
+        return math.dist(point, a)
+    ux, uy = (b[0] - a[0]) / span, (b[1] - a[1]) / span
+    along = (point[0] - a[0]) * ux + (point[1] - a[1]) * uy
+    across = abs((point[1] - a[1]) * ux - (point[0] - a[0]) * uy)
+    return math.hypot(max(-along, along - span, 0.0), max(across - width / 2, 0.0))
 
-
-def crosses_disk(a, b, x, y, radius):
-    (ax, ay), (bx, by) = a, b
-    span = (bx - ax) ** 2 + (by - ay) ** 2
-    t = 0.0 if span == 0 else min(max(((x - ax) * (bx - ax) + (y - ay) * (by - ay)) / span, 0.0), 1.0)
-    return math.hypot(ax + t * (bx - ax) - x, ay + t * (by - ay) - y) < radius - 0.01
-
-
-def route_path(port, target, rect, disks=()):
-    """Corner points of a shortest route from a bank port, clear of the bank and if possible of the disks."""
-    (px, py), (tx, ty) = (port.x, port.y), target
-    x1, y1, x2, y2 = rect
-    shortest = float(route_length(px, py, tx, ty, rect))
-    candidates = [[(px, py), (px, ty), (tx, ty)], [(px, py), (tx, py), (tx, ty)]]
-    for x in (x1, x2):
-        candidates.append([(px, py), (x, py), (x, ty), (tx, ty)])
-    for y in (y1, y2):
-        candidates.append([(px, py), (px, y), (tx, y), (tx, ty)])
-    routes = []
-    for points in candidates:
-        length = sum(abs(a[0] - b[0]) + abs(a[1] - b[1]) for a, b in zip(points, points[1:]))
-        if length > shortest + 1e-6 or any(crosses_box(a, b, rect) for a, b in zip(points, points[1:])):
-            continue
-        hits = sum(crosses_disk(a, b, *disk) for a, b in zip(points, points[1:]) for disk in disks)
-        routes.append((hits, len(points), points))
-    if not routes:
-        raise FloorplanError(f"no route from port {port.name} to ({tx:.1f}, {ty:.1f}) clear of the bank")
-    return min(routes, key=lambda route: route[:2])[2]
-
-
-def segment_distance(px, py, segment):
-    """L1 distance from points to an axis-parallel segment."""
-    (ax, ay), (bx, by) = segment
-    dx = np.maximum(np.maximum(min(ax, bx) - px, 0.0), px - max(ax, bx))
-    dy = np.maximum(np.maximum(min(ay, by) - py, 0.0), py - max(ay, by))
-    return dx + dy
-
-
-def segment_nearest(px, py, segment):
-    (ax, ay), (bx, by) = segment
-    return (min(max(px, min(ax, bx)), max(ax, bx)), min(max(py, min(ay, by)), max(ay, by)))
-
-
-# PLACEMENT
 
 @dataclass
 class Loop:
+    stage: str
     name: str
     inductance: float
-    radius: float
-    side: int
-    ends: tuple = ()
-    x: float = 0.0
-    y: float = 0.0
-    facing: tuple = (0.0, -1.0)
-    terminals: tuple = ()
+    centre: tuple
+    facing: float
+    swap: bool
 
-    @property
-    def outer(self):
-        return self.radius + RING_WIDTH_UM / 2
+    def __post_init__(self):
+        self.radius = fixed_point_radius_um(self.inductance)
+        self.outer = self.radius + RING_WIDTH_UM / 2
+        self.keepout = self.outer + KEEPOUT_UM
 
-    @property
-    def keepout(self):
-        return self.outer + KEEPOUT_UM
+    def terminal(self, pin, reach=None):
+        """Centre of the stub of pin a or b at the keep-out edge, or at reach from the centre."""
+        fx, fy = math.cos(math.radians(self.facing)), math.sin(math.radians(self.facing))
+        side = (1 if (pin == "a") != self.swap else -1) * STUB_PITCH_UM / 2
+        reach = self.keepout if reach is None else reach
+        return self.centre[0] + reach * fx - side * fy, self.centre[1] + reach * fy + side * fx
 
 
 @dataclass
-class Wire:
+class Trace:
+    stage: str
     name: str
     kind: str
-    port: str
-    joins: str
-    inside: float
-    outside: float
-    path: list
+    ends: tuple
+    source: Path
+    written: float
+    strap: bool = False
+    inside: float = 0.0
+    path: list = field(default_factory=list)
 
     @property
     def length(self):
-        return self.inside + self.outside
+        return self.inside + path_length(self.path)
 
 
 @dataclass
-class StagePlan:
+class Stage:
     name: str
+    netlist: StageNetlist
     bank: Bank
-    axis: list
+    box: tuple
     loops: dict
-    spans: dict
-    traces: dict
-    wires: dict = field(default_factory=dict)
-    notes: list = field(default_factory=list)
-
-    @property
-    def ports(self):
-        return self.spans[self.axis[0]][0], self.spans[self.axis[-1]][1]
-
-    def bounds(self):
-        x1, y1, x2, y2 = self.bank.box
-        for loop in self.loops.values():
-            x1, x2 = min(x1, loop.x - loop.keepout), max(x2, loop.x + loop.keepout)
-            y1, y2 = min(y1, loop.y - loop.keepout), max(y2, loop.y + loop.keepout)
-        points = [point for wire in self.wires.values() for point in wire.path]
-        points += [point for segments in self.traces.values() for segment in segments for point in segment]
-        for x, y in points:
-            x1, x2, y1, y2 = min(x1, x), max(x2, x), min(y1, y), max(y2, y)
-        left, right = self.ports
-        return min(x1, left), min(y1, -BAND_UM), max(x2, right), max(y2, BAND_UM)
-
-
-def end_kind(end, recipe, stage):
-    words = end.split()
-    if words == ["ground"]:
-        return "ground", None
-    if len(words) == 2 and words[0] in ("node", "port"):
-        if words[0] == "node" and words[1] not in recipe["axis"] and words[1] not in recipe.get("nodes", {}):
-            raise FloorplanError(f"{stage}: node {words[1]} is neither on the axis nor in the nodes")
-        if words[0] == "port" and words[1] not in recipe["leads"]:
-            raise FloorplanError(f"{stage}: port {words[1]} has no lead")
-        return words[0], words[1]
-    raise FloorplanError(f"{stage}: coil end '{end}' is not 'node NAME', 'port NAME' or 'ground'")
-
-
-def place_bank(bank, place, stage):
-    words = place.split()
-    x1, y1, x2, y2 = bank.box
-    dx = -(x1 + x2) / 2
-    if words[0] == "across":
-        levels = {bank.ports[port].y for port in words[1:] if port in bank.ports}
-        if len(words) < 2 or len(levels) != 1:
-            raise FloorplanError(f"{stage}: the axis must run through ports {' '.join(words[1:])} at one level")
-        return bank.moved(dx, -levels.pop())
-    if words == ["below"]:
-        return bank.moved(dx, -AXIS_CLEAR_UM - y2)
-    if words == ["above"]:
-        return bank.moved(dx, AXIS_CLEAR_UM + y2, mirror=True)
-    raise FloorplanError(f"{stage}: bank placement '{place}' is not 'across PORTS', 'below' or 'above'")
-
-
-class Placer:
-    """Places the loops of one stage one by one, each where its leads and junction traces are shortest."""
-
-    def __init__(self, name, recipe, bank):
-        self.name = name
-        self.recipe = recipe
-        self.bank = bank
-        self.axis = recipe["axis"]
-        self.nodes = recipe.get("nodes", {})
-        self.loops = {}
-        self.spans = {}
-        self.risers = {}
-        self.traces = {}
-
-    def extent(self, loop):
-        x1, y1, x2, y2 = self.bank.box
-        for other in self.loops.values():
-            x1, x2 = min(x1, other.x - other.keepout), max(x2, other.x + other.keepout)
-            y1, y2 = min(y1, other.y - other.keepout), max(y2, other.y + other.keepout)
-        reach = 2 * loop.keepout + 50
-        return x1 - reach, y1 - reach, x2 + reach, y2 + reach
-
-    def legal(self, loop, cx, cy):
-        ok = np.ones(np.broadcast(cx, cy).shape, dtype=bool)
-        for other in self.loops.values():
-            ok &= np.hypot(cx - other.x, cy - other.y) >= loop.outer + other.outer + KEEPOUT_UM - 1e-9
-        x1, y1, x2, y2 = self.bank.box
-        dx = np.maximum(np.maximum(x1 - cx, 0.0), cx - x2)
-        dy = np.maximum(np.maximum(y1 - cy, 0.0), cy - y2)
-        ok &= np.hypot(dx, dy) >= loop.keepout - 1e-9
-        for risers in self.risers.values():
-            for (x, low), (_, high) in risers:
-                gap_x = np.abs(cx - x)
-                gap_y = np.maximum(np.maximum(min(low, high) - cy, 0.0), cy - max(low, high))
-                ok &= np.hypot(gap_x, gap_y) >= loop.keepout - 1e-9
-        return ok
-
-    def riser_clear(self, tx, ty):
-        """A riser from (tx, ty) to the axis stays out of every placed keep-out."""
-        ok = np.ones(np.broadcast(tx, ty).shape, dtype=bool)
-        for other in self.loops.values():
-            low, high = np.minimum(ty, 0.0), np.maximum(ty, 0.0)
-            gap_y = np.maximum(np.maximum(low - other.y, 0.0), other.y - high)
-            ok &= np.hypot(tx - other.x, gap_y) >= other.keepout - 1e-9
-        return ok
-
-    def node_cost(self, node, tx, ty):
-        """Lead and junction trace added by joining a terminal at (tx, ty) to node."""
-        ports = [self.bank.ports[port] for port in self.nodes.get(node, [])]
-        rect = self.bank.box
-        if node in self.axis:
-            old = self.spans.get(node)
-            low = tx if old is None else np.minimum(old[0], tx)
-            high = tx if old is None else np.maximum(old[1], tx)
-            cost = (high - low) - (0.0 if old is None else old[1] - old[0]) + np.abs(ty) - BAND_UM
-            for port in ports:
-                level = min(max(port.y, -BAND_UM), BAND_UM)
-                new = route_length(port.x, port.y, np.clip(port.x, low, high), level, rect)
-                if old is not None:
-                    new = new - route_length(port.x, port.y, min(max(port.x, old[0]), old[1]), level, rect)
-                cost = cost + new
-            return cost
-        segments = self.traces.get(node)
-        if not segments:
-            cost = np.zeros(np.broadcast(tx, ty).shape)
-            for port in ports:
-                cost = cost + route_length(port.x, port.y, tx, ty, rect)
-            return cost
-        cost = np.min([segment_distance(tx, ty, segment) for segment in segments], axis=0)
-        for port in ports:
-            old = min(self.trace_route(port, segment)[0] for segment in segments)
-            cost = cost + np.minimum(route_length(port.x, port.y, tx, ty, rect) - old, 0.0)
-        return cost
-
-    def trace_route(self, port, segment):
-        """Shortest route from a port to a segment, sampled at the points where its length can turn."""
-        x1, y1, x2, y2 = self.bank.box
-        (ax, ay), (bx, by) = segment
-        xs = [ax, bx, port.x, x1, x2, x1 + x2 - port.x]
-        ys = [ay, by, port.y, y1, y2, y1 + y2 - port.y]
-        points = [segment_nearest(x, y, segment) for x in xs for y in ys]
-        lengths = [float(route_length(port.x, port.y, x, y, self.bank.box)) for x, y in points]
-        best = int(np.argmin(lengths))
-        return lengths[best], points[best]
-
-    def end_cost(self, kind, name, tx, ty):
-        if kind == "ground":
-            return np.zeros(np.broadcast(tx, ty).shape)
-        if kind == "port":
-            port = self.bank.ports[name]
-            return route_length(port.x, port.y, tx, ty, self.bank.box)
-        return self.node_cost(name, tx, ty)
-
-    def order_ok(self, name, tx):
-        """Axis junctions stay in their order, one terminal gap apart."""
-        index = self.axis.index(name)
-        ok = np.ones(np.shape(tx), dtype=bool)
-        for other, span in self.spans.items():
-            position = self.axis.index(other)
-            if position < index:
-                ok &= tx >= span[1] + 2 * ARM_OFFSET_UM - 1e-9
-            elif position > index:
-                ok &= tx <= span[0] - 2 * ARM_OFFSET_UM + 1e-9
-        return ok
-
-    def terminals(self, loop, cx, cy, direction):
-        dx, dy = direction
-        tx, ty = -dy, dx
-        centre_x, centre_y = cx + dx * loop.keepout, cy + dy * loop.keepout
-        return ((centre_x - tx * ARM_OFFSET_UM, centre_y - ty * ARM_OFFSET_UM),
-                (centre_x + tx * ARM_OFFSET_UM, centre_y + ty * ARM_OFFSET_UM))
-
-    def options(self, loop, kinds, cx, cy, direction, legal):
-        """Cost of both ways of joining the two terminals to the two ends, infinite where illegal."""
-        first, second = self.terminals(loop, cx, cy, direction)
-        on_axis = [kind == "node" and name in self.axis for kind, name in kinds]
-        costs = []
-        for pair in ((first, second), (second, first)):
-            cost = 1e-3 * (np.abs(cx) + np.abs(cy))
-            ok = legal.copy()
-            for (kind, name), axis_end, (tx, ty) in zip(kinds, on_axis, pair):
-                cost = cost + self.end_cost(kind, name, tx, ty)
-                if axis_end:
-                    ok &= self.order_ok(name, tx) & self.riser_clear(tx, ty)
-            if all(on_axis):
-                first_node, second_node = (self.axis.index(name) for _, name in kinds)
-                ok &= (pair[0][0] < pair[1][0]) == (first_node < second_node)
-            costs.append(np.where(ok, cost, np.inf))
-        return costs
-
-    def pair_cost(self, pair, cx, cy, direction, legal):
-        """Least cost of the loop and its twin, and the way each joins its terminals."""
-        loop, kinds, _ = pair[0]
-        costs = self.options(loop, kinds, cx, cy, direction, legal[0])
-        if len(pair) == 1:
-            swap = costs[1] < costs[0]
-            return np.where(swap, costs[1], costs[0]), [swap]
-        twin, twin_kinds, twin_axis = pair[1]
-        twin_costs = self.options(twin, twin_kinds, -cx, cy, (-direction[0], direction[1]), legal[1])
-        apart = 2 * np.abs(cx) >= loop.outer + twin.outer + KEEPOUT_UM - 1e-9
-        if all(twin_axis):
-            twin_swap = twin_costs[1] < twin_costs[0]
-            twin_best = np.where(twin_swap, twin_costs[1], twin_costs[0])
-            swap = costs[1] < costs[0]
-            total = np.where(swap, costs[1], costs[0]) + twin_best
-            return np.where(apart, total, np.inf), [swap, twin_swap]
-
-        # The twin joins its ends in the mirror image of the way the loop joins its own.
-        straight = costs[0] + twin_costs[1]
-        crossed = costs[1] + twin_costs[0]
-        swap = crossed < straight
-        return np.where(apart, np.where(swap, crossed, straight), np.inf), [swap, ~swap]
-
-    def directions(self, pair):
-        """Loops with an end on the axis face it or run along it, so that their risers stay clear."""
-        for loop, _, on_axis in pair:
-            if any(on_axis):
-                return [d for d in DIRECTIONS if d[1] * -loop.side >= -1e-9]
-        return DIRECTIONS
-
-    def place(self, loop, ends, twin=None, twin_ends=None):
-        """Places the loop, and its mirror image about the bank's centre line if it has a twin."""
-        pair = [(loop, [end_kind(end, self.recipe, self.name) for end in ends])]
-        if twin is not None:
-            if twin.side != loop.side:
-                raise FloorplanError(f"{self.name}: {twin.name} can't mirror {loop.name} from the other side")
-            pair.append((twin, [end_kind(end, self.recipe, self.name) for end in twin_ends]))
-        pair = [(item, kinds, [kind == "node" and name in self.axis for kind, name in kinds])
-                for item, kinds in pair]
-
-        # COARSE GRID
-        # Every keep-out stays out of the axis clearance.
-        side = loop.side
-        near = max(item.keepout for item, _, _ in pair) + AXIS_CLEAR_UM
-        x1, y1, x2, y2 = self.extent(loop)
-        reach = math.ceil(max(abs(x1), abs(x2)))
-        far = max(abs(y1), abs(y2)) + near
-        grid_x, grid_y = np.meshgrid(np.arange(-reach, reach, 2.0), side * np.arange(near, far, 2.0))
-        legal = [self.legal(item, grid_x if k == 0 else -grid_x, grid_y) for k, (item, _, _) in enumerate(pair)]
-        best = None
-        for direction in self.directions(pair):
-            cost, _ = self.pair_cost(pair, grid_x, grid_y, direction, legal)
-            k = np.unravel_index(np.argmin(cost), cost.shape)
-            if np.isfinite(cost[k]) and (best is None or cost[k] < best[0]):
-                best = (cost[k], grid_x[k], grid_y[k], direction)
-        if best is None:
-            raise FloorplanError(f"{self.name}: no room for {loop.name}")
-
-        # FINE STEPS
-        _, x, y, direction = best
-        for window, step in ((3.0, 0.1), (0.1, 0.002)):
-            fine = np.arange(-window, window + step / 2, step)
-            fine_x, fine_y = np.meshgrid(x + fine, y + fine)
-            fine_y = np.where(side * fine_y < near, side * near, fine_y)
-            legal = [self.legal(item, fine_x if k == 0 else -fine_x, fine_y) for k, (item, _, _) in enumerate(pair)]
-            cost, swaps = self.pair_cost(pair, fine_x, fine_y, direction, legal)
-            k = np.unravel_index(np.argmin(cost), cost.shape)
-            x, y = fine_x[k], fine_y[k]
-        for index, (item, kinds, _) in enumerate(pair):
-            sign = 1 if index == 0 else -1
-            item.x, item.y = float(sign * fine_x[k]), float(fine_y[k])
-            item.facing = direction if index == 0 else (-direction[0], direction[1])
-            first, second = self.terminals(item, item.x, item.y, item.facing)
-            terminals = (second, first) if swaps[index][k] else (first, second)
-            item.terminals = tuple((float(tx), float(ty)) for tx, ty in terminals)
-            self.loops[item.name] = item
-            self.join(item, kinds)
-
-    def join(self, loop, kinds):
-        for (kind, name), terminal in zip(kinds, loop.terminals):
-            if kind != "node":
-                continue
-            x, y = terminal
-            if name in self.axis:
-                low, high = self.spans.get(name, (x, x))
-                self.spans[name] = (min(low, x), max(high, x))
-                self.risers.setdefault(name, []).append(((x, y), (x, math.copysign(BAND_UM, y))))
-            elif name not in self.traces:
-                self.traces[name] = [((x, y), (x, y))]
-            else:
-                nearest = min((segment_nearest(x, y, segment) for segment in self.traces[name]),
-                              key=lambda point: abs(point[0] - x) + abs(point[1] - y))
-                corner = (x, nearest[1])
-                self.traces[name] += [(nearest, corner), (corner, (x, y))]
-
-
-def plan_stage(name, recipe, bank, netlist):
-    """Bank, loops, junctions and leads of one stage in its own frame, the bank centred on x = 0."""
-    bank = place_bank(bank, recipe["place"], name)
-    placer = Placer(name, recipe, bank)
-    mirrors = recipe.get("mirror", {})
-    twins = {original: copy for copy, original in mirrors.items()}
-    for copy, original in mirrors.items():
-        if copy not in recipe["coils"] or original not in recipe["coils"] or original in mirrors:
-            raise FloorplanError(f"{name}: {copy} can only mirror a coil of the recipe that mirrors none")
-
-    def loop_of(coil):
-        if coil not in netlist.coils:
-            raise FloorplanError(f"{netlist.path}: no coil {coil}, which the floorplan of {name} places")
-        first, second, side = recipe["coils"][coil]
-        if side not in ("above", "below"):
-            raise FloorplanError(f"{name}: {coil} must be above or below the axis, not {side}")
-        inductance = netlist.coils[coil][1]
-        return Loop(coil, inductance, loop_radius_um(inductance), 1 if side == "above" else -1, (first, second))
-
-    for coil in recipe["coils"]:
-        if coil in mirrors:
-            continue
-        twin = twins.get(coil)
-        placer.place(loop_of(coil), recipe["coils"][coil][:2],
-                     loop_of(twin) if twin else None, recipe["coils"][twin][:2] if twin else None)
-    for coil in netlist.coils:
-        if coil not in recipe["coils"]:
-            raise FloorplanError(f"{netlist.path}: coil {coil} has no place in the floorplan of {name}")
-    for node in recipe["axis"]:
-        if node not in placer.spans:
-            raise FloorplanError(f"{name}: no coil joins the axis node {node}")
-
-    traces = dict(placer.traces)
-    for node, risers in placer.risers.items():
-        traces[node] = risers
-    plan = StagePlan(name, bank, recipe["axis"], placer.loops, placer.spans, traces)
-    plan.notes += bank.notes
-
-    # LEADS
-    disks = [(loop.x, loop.y, loop.keepout) for loop in placer.loops.values()]
-    joined = {}
-    for coil, loop in placer.loops.items():
-        for end, terminal in zip(loop.ends, loop.terminals):
-            kind, port = end_kind(end, recipe, name)
-            if kind == "port":
-                joined.setdefault(port, []).append((coil, terminal))
-    for node, ports in placer.nodes.items():
-        for port in ports:
-            joined.setdefault(port, []).append((f"node {node}", None))
-    for port, lead in recipe["leads"].items():
-        if port not in bank.ports:
-            raise FloorplanError(f"{name}: lead {lead} leaves port {port}, which {bank.name} lacks")
-        targets = joined.get(port, [])
-        if len(targets) != 1:
-            raise FloorplanError(f"{name}: port {port} joins {len(targets)} coils or nodes, expected one")
-        joins, terminal = targets[0]
-        entry = bank.ports[port]
-        if terminal is None:
-            node = joins.split()[1]
-            segments = list(traces.get(node, []))
-            if node in placer.axis:
-                low, high = placer.spans[node]
-                level = min(max(entry.y, -BAND_UM), BAND_UM)
-                segments.append(((low, level), (high, level)))
-            terminal = min(placer.trace_route(entry, segment) for segment in segments)[1]
-        outside = float(route_length(entry.x, entry.y, terminal[0], terminal[1], bank.box))
-        path = route_path(entry, terminal, bank.box, disks)
-        plan.wires[lead] = Wire(lead, "lead", port, joins, entry.inside, outside, path)
-
-    # STRAPS
-    plane = stage_plane(plan)
-    for group, strap in recipe["straps"].items():
-        if group not in bank.ports:
-            raise FloorplanError(f"{name}: strap {strap} leaves port {group}, which {bank.name} lacks")
-        entry = bank.ports[group]
-        outside, point = plane_route(entry, plane, bank.box)
-        path = route_path(entry, point, bank.box, disks)
-        plan.wires[strap] = Wire(strap, "strap", group, "ground plane", entry.inside, outside, path)
-    plan.notes += conflicts(plan)
-    return plan
-
-
-def port_groups(recipe):
-    return list(recipe["leads"]) + list(recipe["straps"])
-
-
-# REGIONS
-
-def to_dbu(value):
-    return int(round(value / DBU_UM))
-
-
-def disk(x, y, radius, points=128):
-    return db.Polygon([db.Point(to_dbu(x + radius * math.cos(2 * math.pi * k / points)),
-                                to_dbu(y + radius * math.sin(2 * math.pi * k / points))) for k in range(points)])
-
-
-def box_region(x1, y1, x2, y2):
-    return db.Region(db.Box(to_dbu(x1), to_dbu(y1), to_dbu(x2), to_dbu(y2)))
-
-
-def path_region(points, width):
-    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
-    return db.Region(path.polygon().to_itype(DBU_UM))
-
-
-def stage_regions(plan, dx=0.0):
-    """Solid parts (banks, rings, traces) and loop keep-outs of a stage, moved by dx."""
-    solid, keepout, rf = db.Region(), db.Region(), db.Region()
-    x1, y1, x2, y2 = plan.bank.box
-    solid += box_region(x1 + dx, y1, x2 + dx, y2)
-    for loop in plan.loops.values():
-        solid.insert(disk(loop.x + dx, loop.y, loop.outer))
-        keepout.insert(disk(loop.x + dx, loop.y, loop.keepout))
-    for wire in plan.wires.values():
-        if wire.kind == "lead":
-            rf += path_region([(x + dx, y) for x, y in wire.path], LEAD_WIDTH_UM)
-    for segments in plan.traces.values():
-        for (ax, ay), (bx, by) in segments:
-            rf += path_region([(ax + dx, ay), (bx + dx, by)], LEAD_WIDTH_UM)
-    for low, high in plan.spans.values():
-        rf += box_region(low + dx - LEAD_WIDTH_UM / 2, -BAND_UM, high + dx + LEAD_WIDTH_UM / 2, BAND_UM)
-    solid += rf
-    return solid.merged(), keepout.merged(), rf.merged()
-
-
-def plane_region(envelope, plans_and_offsets):
-    """Metal1 plane inside the envelope, outside every keep-out, bank and RF clearance."""
-    x1, y1, x2, y2 = envelope
-    plane = box_region(x1, y1, x2, y2)
-    cut = box_region(x1, -AXIS_CLEAR_UM, x2, AXIS_CLEAR_UM)
-    for plan, dx in plans_and_offsets:
-        _, keepout, rf = stage_regions(plan, dx)
-        bx1, by1, bx2, by2 = plan.bank.box
-        cut += keepout + rf.sized(to_dbu(CLEARANCE_UM)) + box_region(bx1 + dx, by1, bx2 + dx, by2)
-    return plane - cut
-
-
-def stage_plane(plan):
-    x1, y1, x2, y2 = plan.bounds()
-    margin = PLANE_MARGIN_UM
-    return plane_region((x1 - margin, y1 - margin, x2 + margin, y2 + margin), [(plan, 0.0)])
-
-
-def plane_edges(plane):
-    for polygon in plane.each():
-        contours = [list(polygon.each_point_hull())]
-        contours += [list(polygon.each_point_hole(k)) for k in range(polygon.holes())]
-        for points in contours:
-            for a, b in zip(points, points[1:] + points[:1]):
-                yield (a.x * DBU_UM, a.y * DBU_UM), (b.x * DBU_UM, b.y * DBU_UM)
-
-
-def plane_route(port, plane, rect):
-    """Shortest route from a port to the plane and the point where it lands."""
-    x1, y1, x2, y2 = rect
-    xs = [port.x, x1, x2, x1 + x2 - port.x]
-    ys = [port.y, y1, y2, y1 + y2 - port.y]
-    candidates = []
-    for (ax, ay), (bx, by) in plane_edges(plane):
-        candidates += [(ax, ay), (bx, by)]
-        for x in xs:
-            if min(ax, bx) < x < max(ax, bx):
-                candidates.append((x, ay + (by - ay) * (x - ax) / (bx - ax)))
-        for y in ys:
-            if min(ay, by) < y < max(ay, by):
-                candidates.append((ax + (bx - ax) * (y - ay) / (by - ay), y))
-    if not candidates:
-        raise FloorplanError(f"port {port.name} finds no ground plane")
-    points = np.array(candidates)
-    lengths = route_length(port.x, port.y, points[:, 0], points[:, 1], rect)
-    k = int(np.argmin(lengths))
-    return float(lengths[k]), (float(points[k, 0]), float(points[k, 1]))
-
-
-def conflicts(plan):
-    """Leads whose centre line enters the keep-out of a loop."""
-    notes = []
-    for wire in plan.wires.values():
-        for loop in plan.loops.values():
-            if any(crosses_disk(a, b, loop.x, loop.y, loop.keepout) for a, b in zip(wire.path, wire.path[1:])):
-                notes.append(f"{plan.name}: {wire.name} crosses the keep-out of {loop.name}")
-    return notes
-
-
-# SHIFTER
-
-@dataclass
-class Shifter:
-    stages: list
-    offsets: list
-    lines: list
-    envelope: tuple
-    notes: list
-
-    @property
-    def area(self):
-        x1, y1, x2, y2 = self.envelope
-        return (x2 - x1) * (y2 - y1)
-
-
-def fits(plan, dx, placed):
-    solid, keepout, _ = stage_regions(plan, dx)
-    for other, other_dx in placed:
-        other_solid, other_keepout, _ = stage_regions(other, other_dx)
-        if not (solid & other_solid).is_empty():
-            return False
-        if not (keepout & other_solid).is_empty() or not (other_keepout & solid).is_empty():
-            return False
-    return True
-
-
-def plan_shifter(circuits, banks_folder, top, layout):
-    chain = chain_of(top)
-    kinds = [element[0] for element in chain]
-    if kinds[0] != "line" or kinds[-1] != "line" or any(a == b for a, b in zip(kinds, kinds[1:])):
-        raise FloorplanError(f"{top}: the RF path must run line, stage, line and so on to a line")
-    stage_names = [element[1] for element in chain if element[0] == "stage"]
-    for stage in stage_names:
-        if stage not in RECIPES:
-            raise FloorplanError(f"{top}: {stage} has no floorplan recipe")
-    bank_names = sorted({RECIPES[stage]["bank"] for stage in stage_names})
-    pins = bank_pins(banks_folder, bank_names)
-    banks = {name: read_bank(layout, banks_folder, name,
-                             sorted({group for stage in stage_names if RECIPES[stage]["bank"] == name
-                                     for group in port_groups(RECIPES[stage])}))
-             for name in bank_names}
-    plans = []
-    for stage in stage_names:
-        netlist = read_stage_netlist(circuits, stage, pins)
-        recipe = RECIPES[stage]
-        if netlist.bank != recipe["bank"]:
-            raise FloorplanError(f"{netlist.path}: {stage} holds {netlist.bank}, its recipe {recipe['bank']}")
-        plans.append((plan_stage(stage, recipe, banks[netlist.bank], netlist), netlist))
-
-    # CHAIN ALONG THE AXIS
-    # A line that would bring the loops of its two stages together is drawn at the least
-    # multiple of 50 um that keeps them apart, and reported.
-    x, placed, lines, offsets, notes = 0.0, [], [], [], []
-    pending = None
-    for element in chain:
-        if element[0] == "line":
-            pending = (f"line{len(lines)}", float(element[1]))
-            continue
-        plan = plans[len(placed)][0]
-        name, length = pending
-        left, right = plan.ports
-        least = LINE_STEP_UM if placed else 0.0
-        while placed and not fits(plan, x + least - left, placed):
-            least += LINE_STEP_UM
-            if least > 100 * LINE_STEP_UM:
-                raise FloorplanError(f"{plan.name}: no line length up to {least:g} um keeps it clear")
-        drawn = max(length, least)
-        lines.append({"name": name, "start": x, "length": length, "least": least, "drawn": drawn,
-                      "between": (placed[-1][0].name if placed else "rf_in", plan.name)})
-        dx = x + drawn - left
-        placed.append((plan, dx))
-        offsets.append(dx)
-        x = dx + right
-    name, length = (f"line{len(lines)}", float(chain[-1][1]))
-    lines.append({"name": name, "start": x, "length": length, "least": 0.0, "drawn": length,
-                  "between": (placed[-1][0].name, "rf_out")})
-    end = x + length
+    things: dict
+
+    def position(self, node):
+        return self.things[node][0][1] if node in self.things else None
+
+    def end(self, node):
+        if node == self.netlist.ground:
+            return "plane"
+        return self.things[node][0][0] if node in self.things else f"unplaced {node}"
+
+
+Shifter = namedtuple("Shifter", "stages traces envelope")
+
+
+# PLACING
+
+def entry(values, size, flag, where):
+    if not isinstance(values, (tuple, list)) or len(values) < size or any(word != flag for word in values[size:]):
+        raise FloorplanError(f"{where}: write {size} numbers and optionally \"{flag}\", not {values}")
+    return [float(value) for value in values[:size]], flag in values[size:]
+
+
+def place_stage(name, table, netlist, bank):
+    """Bank and loops of one stage on the shifter, and what is placed at each node, a junction first."""
+    origin = table.get("origin", (0.0, 0.0))
+    (x, y, rotation), mirror = entry(table["bank"], 3, "mirror", f"{name} bank")
+    if rotation % 90:
+        raise FloorplanError(f"{name}: a bank turns by a multiple of 90 degrees, not {rotation}")
+    outline = db.DBox(*bank.box)
+    move = db.DCplxTrans(1.0, rotation, mirror, x + origin[0], y + origin[1]) * db.DCplxTrans(-outline.center().x,
+                                                                                              -outline.center().y)
+    outline = move * outline
+    box = (outline.left, outline.bottom, outline.right, outline.top)
+
+    def placed(point):
+        point = move * db.DPoint(*point)
+        return point.x, point.y
+
+    loops = {}
+    for coil, (_, inductance) in netlist.coils.items():
+        if coil not in table["loops"]:
+            raise FloorplanError(f"{name}: coil {coil} of {netlist.path} has no place in the table")
+        (cx, cy, facing), swap = entry(table["loops"][coil], 3, "swap", f"{name} {coil}")
+        loops[coil] = Loop(name, coil, inductance, shifted((cx, cy), origin), facing, swap)
+    unknown = set(table["loops"]) - set(netlist.coils) or set(table.get("waypoints", {})) - set(netlist.wires)
+    if unknown:
+        raise FloorplanError(f"{name}: the table names {', '.join(sorted(unknown))}, which {netlist.path} lacks")
+    if len(netlist.bank.nodes) != len(bank.ports):
+        raise FloorplanError(f"{netlist.path}: {netlist.bank.name} has {len(netlist.bank.nodes)} nodes, "
+                             f"{bank.name} {len(bank.ports)} ports")
+
+    # PLACED THINGS
+    nodes = {node for ends, *_ in [*netlist.coils.values(), *netlist.wires.values()] for node in ends}
+    things = {}
+    for node, point in table.get("junctions", {}).items():
+        if node not in nodes | set(netlist.pins) | set(netlist.bank.nodes):
+            raise FloorplanError(f"{name}: junction {node} is no node of {netlist.path}")
+        things.setdefault(node, []).append((node, shifted(point, origin)))
+    for pin, node in zip(bank.ports, netlist.bank.nodes):
+        things.setdefault(node, []).append((f"port {pin}", placed(bank.ports[pin])))
+    for coil, loop in loops.items():
+        for pin, node in zip("ab", netlist.coils[coil][0]):
+            things.setdefault(node, []).append((f"{coil} {pin}", loop.terminal(pin)))
+    things.pop(netlist.ground, None)
+    return Stage(name, netlist, bank, box, loops, things)
+
+
+def plane_point(point, disks):
+    """Nearest point of the ground plane, straight out of the one keep-out that covers the point."""
+    covering = [(centre, radius) for centre, radius in disks if math.dist(point, centre) < radius - 1e-6]
+    if not covering:
+        return point
+    (x, y), radius = covering[0]
+    span = math.dist(point, (x, y))
+    if len(covering) > 1 or span == 0:
+        raise FloorplanError(f"({point[0]:.1f}, {point[1]:.1f}) lies under {len(covering)} keep-outs, route the "
+                             f"strap out of them with waypoints")
+    return x + (point[0] - x) * radius / span, y + (point[1] - y) * radius / span
+
+
+def route(stage, name, waypoints, disks):
+    """A wire runs straight between its nodes or through its waypoints, a strap on to the plane."""
+    (a, b), written, strap = stage.netlist.wires[name]
+    ends = [node for node in (a, b) if node != stage.netlist.ground]
+    ports = [what[5:] for node in ends for what, _ in stage.things.get(node, []) if what.startswith("port ")]
+    kind = "strap" if len(ends) == 1 else "lead" if ports else "junction trace"
+    trace = Trace(stage.name, name, kind, (stage.end(a), stage.end(b)), stage.netlist.path, written, strap)
+    if not ends or any(stage.position(node) is None for node in ends):
+        return trace
+    trace.path = [stage.position(ends[0]), *waypoints]
+    trace.path.append(plane_point(trace.path[-1], disks) if kind == "strap" else stage.position(ends[1]))
+    for port in ports:
+        if stage.bank.inside[port] is None:
+            raise FloorplanError(f"{stage.name}: {name} leaves port {port} of {stage.bank.name}, "
+                                 f"which reaches no transistor or MIM")
+        trace.inside += stage.bank.inside[port]
+    return trace
+
+
+def plan_shifter(circuits, banks_folder, top, layout, placement=None):
+    placement = PLACEMENT if placement is None else placement
+    if "top" not in placement:
+        raise FloorplanError("the placement has no top level")
+    chain = read_chain(top, placement)
+    banks, stages = {}, []
+    for instance in chain[1::2]:
+        netlist = read_stage(circuits, instance.cell)
+        if netlist.bank.cell not in banks:
+            banks[netlist.bank.cell] = read_bank(layout, banks_folder, netlist.bank.cell)
+        stages.append(place_stage(instance.cell, placement[instance.cell], netlist, banks[netlist.bank.cell]))
+    disks = [(loop.centre, loop.keepout) for stage in stages for loop in stage.loops.values()]
+    traces = []
+    for stage in stages:
+        origin, waypoints = placement[stage.name].get("origin", (0.0, 0.0)), placement[stage.name].get("waypoints", {})
+        for name in stage.netlist.wires:
+            traces.append(route(stage, name, [shifted(point, origin) for point in waypoints.get(name, [])], disks))
+
+    # LINES
+    ends = [("rf_in", placement["top"]["rf_in"])]
+    for stage in stages:
+        ends += [(f"{'' if stage.position(pin) else 'unplaced '}{stage.name} {pin}", stage.position(pin))
+                 for pin in stage.netlist.pins[:2]]
+    ends.append(("rf_out", placement["top"]["rf_out"]))
+    for line, (start, start_at), (end, end_at) in zip(chain[::2], ends[::2], ends[1::2]):
+        trace = Trace("top", line.name, "line", (start, end), Path(top), written_length(line, top)[0])
+        if start_at is not None and end_at is not None:
+            trace.path = [start_at, *placement["top"].get("waypoints", {}).get(line.name, []), end_at]
+        traces.append(trace)
 
     # ENVELOPE
-    x1, y1, x2, y2 = 0.0, -AXIS_CLEAR_UM, end, AXIS_CLEAR_UM
-    for plan, dx in placed:
-        bx1, by1, bx2, by2 = plan.bounds()
-        x1, y1, x2, y2 = min(x1, bx1 + dx), min(y1, by1), max(x2, bx2 + dx), max(y2, by2)
-    envelope = (x1 - PLANE_MARGIN_UM, y1 - PLANE_MARGIN_UM, x2 + PLANE_MARGIN_UM, y2 + PLANE_MARGIN_UM)
-    for plan, _ in placed:
-        notes += plan.notes
-    return Shifter([plan for plan, _ in plans], offsets, lines, envelope, notes), [netlist for _, netlist in plans]
+    reach = list(disks)
+    reach += [(corner, 0.0) for stage in stages for corner in (stage.box[:2], stage.box[2:])]
+    reach += [(point, LINE_WIDTH_UM / 2 if trace.kind == "line" else 0.0) for trace in traces for point in trace.path]
+    margin = PLANE_MARGIN_UM
+    envelope = (min(x - r for (x, _), r in reach) - margin, min(y - r for (_, y), r in reach) - margin,
+                max(x + r for (x, _), r in reach) + margin, max(y + r for (_, y), r in reach) + margin)
+    return Shifter(stages, traces, envelope)
 
 
 # CHECK
 
-def compare(shifter, netlists, tolerance=1.0):
-    """Differences between the wire lengths of the netlists and of the floorplan."""
+def check(shifter, tolerance=TOLERANCE_UM):
+    """Every difference between the floorplan and the netlists, and every overlap."""
     problems = []
-    for plan, netlist in zip(shifter.stages, netlists):
-        for name, wire in plan.wires.items():
-            if name not in netlist.wires:
-                problems.append(f"{plan.name} {name}: in the floorplan ({wire.length:.1f} um), not in {netlist.path}")
-                continue
-            written = netlist.wires[name][1]
-            if abs(written - wire.length) > tolerance:
-                problems.append(f"{plan.name} {name}: {written:g} um in {netlist.path}, {wire.length:.1f} um "
-                                f"in the floorplan, {written - wire.length:+.1f} um")
-        for name in netlist.wires:
-            if name not in plan.wires:
-                problems.append(f"{plan.name} {name}: in {netlist.path}, not in the floorplan")
-        problems += connection_problems(plan.name, RECIPES[plan.name], netlist)
-    for line in shifter.lines:
-        if line["length"] < line["least"]:
-            problems.append(f"{line['name']}: {line['length']:g} um in the top level, the floorplan needs "
-                            f"{line['least']:g} um between {line['between'][0]} and {line['between'][1]}")
-    return problems
+    for stage in shifter.stages:
+        for node, ((reference, point), *others) in stage.things.items():
+            for what, other in others:
+                if math.dist(point, other) > tolerance:
+                    problems.append(f"{stage.name} node {node}: {what} lies {math.dist(point, other):.1f} um from "
+                                    f"{reference} in the floorplan, 0 um in {stage.netlist.path}, which has no wire "
+                                    f"between them")
+    for trace in shifter.traces:
+        where = f"{trace.stage} {trace.name}: {trace.written:g} um in {trace.source}"
+        if not trace.path:
+            problems.append(f"{where}, no length in the floorplan between {trace.ends[0]} and {trace.ends[1]}")
+        elif abs(trace.written - trace.length) > tolerance:
+            problems.append(f"{where}, {trace.length:.1f} um in the floorplan from {trace.ends[0]} to "
+                            f"{trace.ends[1]} ({trace.written - trace.length:+.1f} um)")
+        if trace.kind != "line" and trace.strap != (trace.kind == "strap"):
+            problems.append(f"{where} written as {'N*strap' if trace.strap else 'a number'}, a {trace.kind} of "
+                            f"{trace.length:.1f} um in the floorplan")
 
-
-def connection_problems(stage, recipe, netlist):
-    """Nets of the netlist that don't join what the recipe says they join."""
-    problems = []
-    bank = netlist.bank_nets
-    far = {}
-    for group, lead in recipe["leads"].items():
-        if lead not in netlist.wires:
-            continue
-        nets = netlist.wires[lead][0]
-        if bank[group] not in nets:
-            problems.append(f"{stage} {lead}: joins {' and '.join(nets)}, not port {group} ({bank[group]})")
-            continue
-        far[group] = nets[1] if nets[0] == bank[group] else nets[0]
-    for group, strap in recipe["straps"].items():
-        if strap not in netlist.wires:
-            continue
-        nets = set(netlist.wires[strap][0])
-        ports = {bank[port] for port in group.split()}
-        if len(ports) != 1 or nets != ports | {netlist.ground}:
-            problems.append(f"{stage} {strap}: joins {' and '.join(sorted(nets))}, not port {group} and ground")
-
-    node_nets = {recipe["axis"][0]: netlist.pins[0], recipe["axis"][-1]: netlist.pins[1]}
-    for node, ports in recipe.get("nodes", {}).items():
-        for port in ports:
-            if port in far and node_nets.setdefault(node, far[port]) != far[port]:
-                problems.append(f"{stage} {recipe['leads'][port]}: joins {far[port]}, node {node} is {node_nets[node]}")
-
-    def expected(end):
-        kind, name = end_kind(end, recipe, stage)
-        if kind == "ground":
-            return netlist.ground
-        if kind == "port":
-            return far.get(name)
-        return node_nets.get(name)
-
-    for coil, (first, second, _) in recipe["coils"].items():
-        nets = netlist.coils[coil][0]
-        wanted = [expected(first), expected(second)]
-        for k, end in enumerate((first, second)):
-            if wanted[k] is None and end.startswith("node"):
-                other = nets[1] if wanted[1 - k] == nets[0] else nets[0]
-                node_nets[end.split()[1]] = other
-                wanted[k] = other
-        if None in wanted:
-            continue
-        if sorted(wanted) != sorted(nets):
-            problems.append(f"{stage} {coil}: joins {' and '.join(nets)}, the floorplan {first} ({wanted[0]}) "
-                            f"and {second} ({wanted[1]})")
+    # OVERLAPS
+    loops = [loop for stage in shifter.stages for loop in stage.loops.values()]
+    lines = [trace for trace in shifter.traces if trace.kind == "line"]
+    for k, loop in enumerate(loops):
+        where = f"{loop.stage} {loop.name}"
+        for other in loops[k + 1:]:
+            gap = math.dist(loop.centre, other.centre) - loop.outer - other.outer
+            if gap < RING_GAP_UM - 1e-6:
+                problems.append(f"{where} and {other.stage} {other.name}: rings {gap:.1f} um apart, "
+                                f"at least {RING_GAP_UM:g} um")
+        for stage in shifter.stages:
+            (x, y), (x1, y1, x2, y2) = loop.centre, stage.box
+            apart = math.hypot(max(x1 - x, 0.0, x - x2), max(y1 - y, 0.0, y - y2))
+            if apart < loop.keepout - 1e-6:
+                problems.append(f"{where}: {stage.bank.name} of {stage.name} {apart:.1f} um from the centre, "
+                                f"inside the keep-out of {loop.keepout:.1f} um")
+        for line in lines:
+            apart = min([strip_distance(loop.centre, a, b, LINE_WIDTH_UM) for a, b in zip(line.path, line.path[1:])],
+                        default=math.inf)
+            if apart < loop.keepout - 1e-6:
+                problems.append(f"{where}: {line.name} {apart:.1f} um from the centre, inside the keep-out of "
+                                f"{loop.keepout:.1f} um")
     return problems
 
 
 # TABLE
 
-def junction_lengths(plan):
-    """Trace of each junction between its coil terminals: its stretch of the axis, risers and taps."""
-    lengths = {}
-    for node, (low, high) in plan.spans.items():
-        lengths[node] = high - low
-    for node, segments in plan.traces.items():
-        lengths[node] = lengths.get(node, 0.0) + sum(abs(ax - bx) + abs(ay - by) for (ax, ay), (bx, by) in segments)
-    return lengths
-
-
 def table(shifter):
-    lines = []
-    bank_area = 0.0
-    for plan in shifter.stages:
-        x1, y1, x2, y2 = plan.bounds()
-        bank_area += plan.bank.area
-        bx1, by1, bx2, by2 = plan.bank.box
-        lines.append(f"{plan.name.upper()}  {plan.bank.name} {bx2 - bx1:.1f} x {by2 - by1:.1f} um, "
-                     f"stage {x2 - x1:.1f} x {y2 - y1:.1f} um with keep-outs")
-        lines.append(f"  {'wire':<14}{'kind':<7}{'from':<16}{'to':<16}{'in bank':>9}{'outside':>9}{'length':>9}")
-        for wire in plan.wires.values():
-            lines.append(f"  {wire.name:<14}{wire.kind:<7}{wire.port:<16}{wire.joins:<16}"
-                         f"{wire.inside:>9.1f}{wire.outside:>9.1f}{wire.length:>9.1f}")
-        lines.append(f"  {'coil':<14}{'L (pH)':>9}{'diameter (um)':>15}{'outer (um)':>12}")
-        for loop in plan.loops.values():
-            lines.append(f"  {loop.name:<14}{loop.inductance:>9.1f}{2 * loop.radius:>15.1f}{2 * loop.outer:>12.1f}")
-        spans = [f"{node} {length:.1f}" for node, length in junction_lengths(plan).items() if length > 0.05]
-        if spans:
-            lines.append(f"  junction traces between coil terminals (um): {', '.join(spans)}")
-        lines.append("")
-    lines.append("LINES")
-    for line in shifter.lines:
-        first, second = line["between"]
-        text = f"  {line['name']:<8}{first} to {second}: {line['length']:g} um in the top level"
-        if line["least"]:
-            text += f", least that fits {line['least']:g} um"
-            if line["least"] > line["length"]:
-                text += ", drawn at that length"
-        lines.append(text)
-    lines.append("")
+    text, bank_area = [], 0.0
+    width = max(len(trace.name) for trace in shifter.traces) + 2
+    for stage in shifter.stages:
+        x1, y1, x2, y2 = stage.bank.box
+        bank_area += (x2 - x1) * (y2 - y1)
+        text += [f"{stage.name.upper()}  {stage.bank.name} {x2 - x1:.1f} x {y2 - y1:.1f} um",
+                 f"  {'wire':<{width}}{'kind':<16}{'from':<14}{'to':<14}{'in bank':>8}{'length':>8}{'netlist':>9}"]
+        for trace in (trace for trace in shifter.traces if trace.stage == stage.name):
+            length = f"{trace.length:8.1f}" if trace.path else f"{'-':>8}"
+            text.append(f"  {trace.name:<{width}}{trace.kind:<16}{trace.ends[0]:<14}{trace.ends[1]:<14}"
+                        f"{trace.inside:8.1f}{length}{trace.written:9g}")
+        text.append(f"  {'loop':<{width}}{'L (pH)':>8}{'diameter':>10}{'x':>9}{'y':>9}{'facing':>8}")
+        for loop in stage.loops.values():
+            text.append(f"  {loop.name:<{width}}{loop.inductance:8.1f}{2 * loop.radius:10.1f}{loop.centre[0]:9.1f}"
+                        f"{loop.centre[1]:9.1f}{loop.facing:8g}")
+        text.append("")
+    text.append("LINES")
+    for line in (trace for trace in shifter.traces if trace.kind == "line"):
+        drawn = f"{line.length:.1f} um drawn" if line.path else "not drawn"
+        text.append(f"  {line.name:<8}{line.ends[0]} to {line.ends[1]}: {line.written:g} um in the top level, {drawn}")
     x1, y1, x2, y2 = shifter.envelope
-    lines.append("AREA")
-    lines.append(f"  shifter {x2 - x1:.0f} x {y2 - y1:.0f} um = {shifter.area / 1e6:.4f} mm2, "
-                 f"with {PLANE_MARGIN_UM:g} um of ground plane beyond every keep-out")
-    lines.append(f"  banks {bank_area:.0f} um2 in all")
-    if shifter.notes:
-        lines.append("")
-        lines.append("NOTES")
-        lines += [f"  {note}" for note in shifter.notes]
-    return "\n".join(lines)
+    text += ["", "AREA", f"  shifter {x2 - x1:.0f} x {y2 - y1:.0f} um = {(x2 - x1) * (y2 - y1) / 1e6:.4f} mm2, "
+             f"with {PLANE_MARGIN_UM:g} um of ground plane beyond every keep-out"]
+    junctions = [trace for trace in shifter.traces if trace.kind == "junction trace" and trace.path]
+    if junctions:
+        longest = max(junctions, key=lambda trace: trace.length)
+        text.append(f"  longest junction trace {longest.length:.1f} um, {longest.name} of {longest.stage}")
+    text.append(f"  banks {bank_area:.0f} um2 in all")
+    return "\n".join(text)
 
 
 # PICTURE
@@ -1235,81 +539,61 @@ def draw(shifter, path):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.patches import PathPatch, Polygon, Rectangle, Wedge
-    from matplotlib.path import Path as Outline
+    from matplotlib.patches import Circle, Rectangle, Wedge
     from PIL import Image
 
+    metal = "#b8860b"
+    colours = {"line": metal, "lead": "#1f5fbf", "strap": "#2e8b57", "junction trace": "#c0392b"}
     x1, y1, x2, y2 = shifter.envelope
-    width = 22.0
-    figure, axes = plt.subplots(figsize=(width, max(2.5, width * (y2 - y1) / (x2 - x1) + 0.6)))
-    axes.set_aspect("equal")
-    axes.set_xlim(x1, x2)
-    axes.set_ylim(y1, y2)
+    figure, axes = plt.subplots(figsize=(16.0, max(2.5, 16.0 * (y2 - y1) / (x2 - x1) + 0.6)), dpi=100)
+    axes.set(xlim=(x1, x2), ylim=(y1, y2), aspect="equal")
     axes.axis("off")
-
-    # GROUND PLANE
-    plane = plane_region(shifter.envelope, list(zip(shifter.stages, shifter.offsets)))
-    vertices, codes = [], []
-    for polygon in plane.each():
-        contours = [list(polygon.each_point_hull())]
-        contours += [list(polygon.each_point_hole(k)) for k in range(polygon.holes())]
-        for points in contours:
-            vertices += [(p.x * DBU_UM, p.y * DBU_UM) for p in points] + [(0, 0)]
-            codes += [Outline.MOVETO] + [Outline.LINETO] * (len(points) - 1) + [Outline.CLOSEPOLY]
-    if vertices:
-        axes.add_patch(PathPatch(Outline(vertices, codes), facecolor="#d9d9d9", edgecolor="none"))
-
-    # LINES
-    for line in shifter.lines:
-        axes.add_patch(Rectangle((line["start"], -BAND_UM), line["drawn"], LINE_WIDTH_UM, color="#b8860b"))
-        label = f"{line['name']} {line['drawn']:g} um"
-        if line["drawn"] != line["length"]:
-            label += f"\n({line['length']:g} in the netlist)"
-        axes.text(line["start"] + line["drawn"] / 2, -BAND_UM - 2, label, ha="center", va="top", fontsize=6)
-
-    for plan, dx in zip(shifter.stages, shifter.offsets):
-        # JUNCTIONS AND LEADS
-        for low, high in plan.spans.values():
-            axes.add_patch(Rectangle((low + dx - LEAD_WIDTH_UM / 2, -BAND_UM), high - low + LEAD_WIDTH_UM,
-                                     LINE_WIDTH_UM, color="#b8860b"))
-        for segments in plan.traces.values():
-            for (ax, ay), (bx, by) in segments:
-                axes.plot([ax + dx, bx + dx], [ay, by], color="#b8860b", linewidth=1.2, solid_capstyle="butt")
-        for wire in plan.wires.values():
-            colour = "#1f5fbf" if wire.kind == "lead" else "#2e8b57"
-            xs, ys = zip(*wire.path)
-            axes.plot([x + dx for x in xs], ys, color=colour, linewidth=1.0)
-
-        # BANK
-        bx1, by1, bx2, by2 = plan.bank.box
-        axes.add_patch(Rectangle((bx1 + dx, by1), bx2 - bx1, by2 - by1, facecolor="#e8a0a0", edgecolor="#802020",
-                                 linewidth=0.6))
-        axes.text((bx1 + bx2) / 2 + dx, (by1 + by2) / 2, plan.bank.name, ha="center", va="center", fontsize=5)
-        axes.text(dx, y2 - 18, plan.name, ha="center", va="top", fontsize=8)
-
-        # LOOPS
-        for loop in plan.loops.values():
-            centre = (loop.x + dx, loop.y)
-            angle = math.degrees(math.atan2(loop.facing[1], loop.facing[0]))
-            gap = math.degrees(2 * math.asin(min(1.0, ARM_OFFSET_UM / loop.radius)))
-            axes.add_patch(Wedge(centre, loop.outer, angle + gap / 2, angle - gap / 2 + 360, width=RING_WIDTH_UM,
-                                 color="#b8860b"))
-            fx, fy = loop.facing
-            for tx, ty in loop.terminals:
-                across = (tx - loop.x) * -fy + (ty - loop.y) * fx
-                start = math.sqrt(max(loop.radius ** 2 - across ** 2, 0.0))
-                sx, sy = loop.x + fx * start - fy * across, loop.y + fy * start + fx * across
-                axes.plot([sx + dx, tx + dx], [sy, ty], color="#b8860b", linewidth=1.0)
-            axes.text(*centre, f"{loop.inductance:.0f} pH", ha="center", va="center", fontsize=5)
-
-    # SCALE BAR
-    bar = 100.0
-    axes.add_patch(Rectangle((x1 + 15, y1 + 12), bar, 3, color="black"))
-    axes.text(x1 + 15 + bar / 2, y1 + 18, f"{bar:g} um", ha="center", va="bottom", fontsize=7)
     axes.set_title(f"Floorplan, {x2 - x1:.0f} x {y2 - y1:.0f} um", fontsize=9)
 
+    # Widths of lines and traces are drawn to scale, in points per micrometre of the finished axes.
+    figure.canvas.draw()
+    scale = (axes.transData.transform((1.0, 0.0)) - axes.transData.transform((0.0, 0.0)))[0] * 72 / figure.dpi
+
+    def wire(points, width, colour):
+        axes.plot(*zip(*points), color=colour, linewidth=width * scale, solid_capstyle="butt", zorder=4)
+
+    # PLANE AND BANKS
+    axes.add_patch(Rectangle((x1, y1), x2 - x1, y2 - y1, facecolor="#d9d9d9", edgecolor="none", zorder=0))
+    loops = [loop for stage in shifter.stages for loop in stage.loops.values()]
+    for loop in loops:
+        axes.add_patch(Circle(loop.centre, loop.keepout, facecolor="white", edgecolor="none", zorder=1))
+    for stage in shifter.stages:
+        bx1, by1, bx2, by2 = stage.box
+        axes.add_patch(Rectangle((bx1, by1), bx2 - bx1, by2 - by1, facecolor="#e8a0a0", edgecolor="#802020",
+                                 linewidth=0.6, zorder=5))
+        axes.text((bx1 + bx2) / 2, (by1 + by2) / 2, stage.bank.name, ha="center", va="center", fontsize=4, zorder=6)
+        top = max([by2] + [loop.centre[1] + loop.keepout for loop in stage.loops.values()])
+        axes.text((bx1 + bx2) / 2, top, stage.name, ha="center", va="bottom", fontsize=8)
+
+    # LOOPS
+    for loop in loops:
+        gap = math.degrees(math.asin(min(1.0, STUB_PITCH_UM / 2 / loop.radius)))
+        axes.add_patch(Wedge(loop.centre, loop.outer, loop.facing + gap, loop.facing - gap + 360,
+                             width=RING_WIDTH_UM, color=metal, zorder=3))
+        ring = math.sqrt(max(loop.radius ** 2 - (STUB_PITCH_UM / 2) ** 2, 0.0))
+        for pin in "ab":
+            wire([loop.terminal(pin, ring), loop.terminal(pin)], RING_WIDTH_UM, metal)
+        axes.text(*loop.centre, f"{loop.name}\n{loop.inductance:.0f} pH", ha="center", va="center", fontsize=4)
+
+    # LINES AND WIRES
+    for trace in shifter.traces:
+        if trace.path:
+            wire(trace.path, LINE_WIDTH_UM if trace.kind == "line" else TRACE_WIDTH_UM, colours[trace.kind])
+        if trace.kind == "line" and trace.path:
+            a, b = max(zip(trace.path, trace.path[1:]), key=lambda pair: math.dist(*pair))
+            axes.text((a[0] + b[0]) / 2, (a[1] + b[1]) / 2 - LINE_WIDTH_UM, f"{trace.name} {trace.length:.0f} um",
+                      ha="center", va="top", fontsize=5)
+
+    # SCALE BAR
+    axes.add_patch(Rectangle((x1 + 10, y1 + 5), 100.0, 3, color="black"))
+    axes.text(x1 + 60, y1 + 10, "100 um", ha="center", va="bottom", fontsize=7)
     buffer = io.BytesIO()
-    figure.savefig(buffer, dpi=100, format="png", bbox_inches="tight")
+    figure.savefig(buffer, format="png", bbox_inches="tight")
     plt.close(figure)
     buffer.seek(0)
     Image.open(buffer).convert("RGB").quantize(colors=32).save(path, optimize=True)
@@ -1317,36 +601,35 @@ def draw(shifter, path):
 
 # COMMAND LINE
 
-def main(argv=None):
+def main(argv=None, placement=None):
     parser = argparse.ArgumentParser(prog="python -m islaps.floorplan",
-                                     description="Floorplan of the shifter and the lengths of its leads and straps.")
+                                     description="Floorplan of the shifter, checked against the netlists.")
     parser.add_argument("--circuits", default="circuits", help="folder of the stage netlists")
     parser.add_argument("--banks", default="circuits", help="folder of the bank netlists")
     parser.add_argument("--top", default="circuits/islaps.sp", help="top level with the lines")
     parser.add_argument("--layout", default="build/layout", help="folder of the bank GDS files")
-    parser.add_argument("--table", action="store_true", help="print the table")
-    parser.add_argument("--check", action="store_true", help="compare the wire lengths of the netlists")
+    parser.add_argument("--table", action="store_true", help="print every wire, loop and line and the area")
+    parser.add_argument("--check", action="store_true", help="compare the floorplan with the netlists")
     parser.add_argument("--png", metavar="PATH", help="draw the floorplan")
     options = parser.parse_args(argv)
     if not (options.table or options.check or options.png):
         parser.error("give --table, --check or --png")
 
     try:
-        shifter, netlists = plan_shifter(options.circuits, options.banks, options.top, options.layout)
+        shifter = plan_shifter(options.circuits, options.banks, options.top, options.layout, placement)
         if options.table:
             print(table(shifter))
         if options.png:
             draw(shifter, options.png)
         if options.check:
-            problems = compare(shifter, netlists)
+            problems = check(shifter)
             for problem in problems:
                 print(problem)
             if problems:
                 print(f"FLOORPLAN CHECK FAILED: {len(problems)} differences")
                 return 1
-            count = sum(len(plan.wires) for plan in shifter.stages)
-            print(f"floorplan check passed: {count} wires within 1 um")
-    except (FloorplanError, BadResult, OSError) as error:
+            print(f"floorplan check passed: {len(shifter.traces)} wires and lines within {TOLERANCE_UM:g} um")
+    except (FloorplanError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     return 0

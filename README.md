@@ -124,14 +124,15 @@ taking every device size from circuits/bankNN.sp.
 on the extracted banks through `signoff run signoff/core.toml`.
 
 `make floorplan` places the drawn banks, the coils as one-turn TopMetal2 loops
-and the lines along the RF axis, prints every lead and strap length with the
-coils, the stage sizes and the total area, and draws doc/floorplan.png. It
-reads the stage netlists in circuits/, or in the folder given as
+and the lines from the placement table at the top of islaps/floorplan.py,
+prints every wire and loop with the area, and draws doc/floorplan.png. It reads
+the stage netlists in circuits/, or in the folder given as
 `FLOORPLAN_CIRCUITS`, whose coils take three pins (`coil a b vss`) and whose
-leads and straps are `wire` instances. `python -m islaps.floorplan --check`
-fails on any wire whose written length differs from the floorplan's by more
-than 1 um, on any wire that only one of them has, and on a line of the top
-level shorter than the floorplan needs.
+junction traces, leads and straps are `wire` instances.
+`python -m islaps.floorplan --check` fails on any wire or line whose written
+length differs from the floorplan's path by more than 1 um, on any node whose
+placed terminals, ports and junction points lie more than 1 um apart with no
+wire between them, and on loops closer than 10 um or over a bank or a line.
 
 `make model` runs the model bench at typical. It simulates each stage alone in
 both states and each line, cascades them in the order of the top level, and
