@@ -3,10 +3,10 @@ Xbank n1 n2 n3 x1 x2 x3 gnd_rf g g_n vss bank45
 
 * T SECTIONS
 * Three switched nodes share the step, so each switched capacitor stays under 30 fF.
-XLo1 in j1 vss coil l=51.6p $ outer arm, set with the inner arms for match in both states
-XLs1 j1 j2 vss coil l=239.8p $ inner arms of the first two sections
-XLs2 j2 j3 vss coil l=239.8p $ mirror of XLs1
-XLo2 j3 out vss coil l=51.6p $ mirror of XLo1
+XLo1 in_XLo1 j1_XLo1 vss coil l=51.6p $ outer arm, set with the inner arms for match in both states
+XLs1 j1_XLs1 j2_XLs1 vss coil l=239.8p $ inner arms of the first two sections
+XLs2 j2_XLs2 j3_XLs2 vss coil l=239.8p $ mirror of XLs1
+XLo2 j3_XLo2 out_XLo2 vss coil l=51.6p $ mirror of XLo1
 
 * DRAIN COILS
 * Each resonates its drain node below the band, near 47 GHz at the outer nodes and 43 GHz at the
@@ -15,15 +15,26 @@ XLd1 d1 vss vss coil l=117.0p
 XLd2 d2 vss vss coil l=117.0p
 XLd3 d3 vss vss coil l=117.0p
 
+* JUNCTION TRACES
+* Lengths from the floorplan.
+Xtrace_in_XLo1 in in_XLo1 vss wire length=5
+Xtrace_j1_XLo1 j1 j1_XLo1 vss wire length=17.2
+Xtrace_j1_XLs1 j1 j1_XLs1 vss wire length=10.9
+Xtrace_j2_XLs1 j2 j2_XLs1 vss wire length=20.1
+Xtrace_j2_XLs2 j2 j2_XLs2 vss wire length=20.1
+Xtrace_j3_XLs2 j3 j3_XLs2 vss wire length=10.9
+Xtrace_j3_XLo2 j3 j3_XLo2 vss wire length=17.2
+Xtrace_out_XLo2 out out_XLo2 vss wire length=5
+
 * LEADS AND STRAP
 * Lengths from the floorplan.
-Xlead_n1 j1 n1 vss wire length=10.2
-Xlead_n2 j2 n2 vss wire length=10.2
-Xlead_n3 j3 n3 vss wire length=10.2
-Xlead_x1 x1 d1 vss wire length=6.9
-Xlead_x2 x2 d2 vss wire length=59.3
-Xlead_x3 x3 d3 vss wire length=6.9
-Xstrap gnd_rf vss vss wire length={31.6*strap}
+Xlead_n1 j1 n1 vss wire length=5.8
+Xlead_n2 j2 n2 vss wire length=7.5
+Xlead_n3 j3 n3 vss wire length=5.8
+Xlead_x1 x1 d1 vss wire length=50.9
+Xlead_x2 x2 d2 vss wire length=2.5
+Xlead_x3 x3 d3 vss wire length=50.9
+Xstrap gnd_rf vss vss wire length={2.2*strap}
 
 * EXTRACTION MARGIN
 Xload_n1 n1 vss cparasitic c={bank_load*1e-15}

@@ -23,9 +23,10 @@ Bit order
 ---------
 
 The order is 180, 11.25, 45, 22.5, 90 degrees from rf_in to rf_out, joined by
-lumped 50 ohm lines. The lines are as long as the floorplan needs: 50 um at
-the ports, 150 um from stage180 to stage11, whose coils are the widest, and
-100 um between the others.
+lumped 50 ohm lines. The lines are as long as the floorplan needs. In its
+demonstration placement they are 50 um at the ports, 100 um from stage180 to
+stage11 and 150 um between the others, all multiples of the 50 um that
+circuits/line.sp builds.
 
 stage180 is now the worst matched stage (14.4 dB at 60 GHz at typical) with
 stage90 (14.5 dB), so the old reason for putting it at the input, that it was
@@ -311,20 +312,18 @@ A missing GDS, label or netlist stops the check with an error, which fails
 
 .. image:: floorplan.png
 
-With the coil values above, the shifter is 1178 x 335 um, 0.395 mm2 with
-10 um of ground plane beyond every keep-out, against 4479 um2 of banks. The
-loops set the area: the two 240 pH inner coils of stage45 are 103 um across
-each. The line from stage180 to stage11 needs 150 um to clear their coils,
-and the other lines 100 um.
-
-The floorplan also prints the traces that join the terminals of two or more
-coils at one junction, and these are in no netlist: 50 um at each port of
-stage90 and 55 um at each of its taps, 133 um at the outer junctions of
-stage45 and 75 um at its middle one, 64 to 71 um at the junctions of stage22
-and stage11, and 15 to 20 um at the stage ports. At 0.33 pH/um and 0.1 fF/um
-they add inductance in series with the coils they join and up to 13 fF at a
-junction. They stay listed in signoff/pending as ``junction_traces`` until the
-floorplan places those coils closer or the netlists carry them.
+The first table places the coils by hand near their junctions, with the coil
+values above, to show the table and the check at work. The stages were not
+retuned for it. Every trace that it needs is a ``wire`` of its stage netlist
+between nodes of its own (``Xtrace_j1_XLs1`` joins junction j1 to the
+terminal of XLs1), and the check passes. The shifter is 1051 x 291 um,
+0.306 mm2 with 10 um of ground plane beyond every keep-out, against 4479 um2
+of banks. The longest junction trace is 31.6 um, from the input of stage90 to
+its shunt coil, and the traces between the two 240 pH loops of stage45 and
+its middle junction are 20.1 um each. The longest lead is 50.9 um, from x1
+and x3 of stage45 to their drain coils. Neighbouring stages sit at different
+heights, so three lines take a jog. In stage90 the trace from each tap to
+its shunt coil crosses the line, which the check does not look at.
 
 Extraction margin
 ~~~~~~~~~~~~~~~~~
@@ -678,8 +677,9 @@ Open points
 - stage180 and stage90 match 14.4 and 14.5 dB at 60 GHz at typical, short of
   the -20 dB stage target of the plan, and the interaction reaches 1.7
   degrees at fast_cold_cap_low.
-- The traces that join coil terminals at a junction are in no netlist (see
-  the floorplan).
+- The junction traces of the demonstration placement are in the stage
+  netlists, but the coils have not been retuned with them, and the figures
+  above come from netlists without them.
 - The worst loss, 17.74 dB at slow_hot, meets its stretch row of 18 dB with
   0.26 dB to spare, against 12.4 dB for the previous design. We have not
   split the rise between its causes. In the review, the coils' temperature

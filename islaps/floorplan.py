@@ -26,7 +26,80 @@ class FloorplanError(Exception):
 #   junctions  points by netlist node
 #   waypoints  corners of a wire or line that does not run straight, from its first node (a strap
 #              from its bank port)
-PLACEMENT = {}
+PLACEMENT = {
+    "stage180": {
+        "origin": (90.0, -2.0),
+        "bank": (0.0, 0.0, 0),
+        "loops": {
+            "Xport_in":  (-77.5, -48.0, 48),
+            "Xport_out": (78.5, -48.0, 132, "swap"),
+            "Xlow":      (0.0, -55.5, 90),
+            "Xhigh1":    (-32.0, 48.0, -60),
+            "Xhigh2":    (32.0, 48.0, -120, "swap"),
+        },
+        "junctions": {"in": (-40.0, 2.0), "out": (40.0, 2.0)},
+    },
+    "stage11": {
+        "origin": (270.0, 19.5),
+        "bank": (0.0, 12.03, 0, "mirror"),
+        "loops": {
+            "XLo1": (-46.5, 15.5, -57, "swap"),
+            "XLs1": (0.0, -51.0, 90),
+            "XLo2": (46.5, 15.5, -123, "swap"),
+            "XLd1": (-52.5, 93.5, -53, "swap"),
+            "XLd2": (52.5, 93.5, -127),
+        },
+        "junctions": {"in": (-40.0, -19.5), "j1": (-8.0, -1.0), "j2": (8.0, -1.0), "out": (40.0, -19.5)},
+    },
+    "stage45": {
+        "origin": (490.5, 31.5),
+        "bank": (0.0, -11.53, 0),
+        "loops": {
+            "XLo1": (-50.0, -33.5, 66),
+            "XLs1": (-58.0, 65.5, -54, "swap"),
+            "XLs2": (58.0, 65.5, -126, "swap"),
+            "XLo2": (50.0, -33.5, 114),
+            "XLd1": (-80.5, -84.0, 26),
+            "XLd2": (0.0, -64.5, 84),
+            "XLd3": (80.5, -84.0, 154, "swap"),
+        },
+        "junctions": {"in": (-43.0, -1.5), "j1": (-22.0, 1.5), "j2": (0.0, 7.5),
+                      "j3": (22.0, 1.5), "out": (43.0, -1.5)},
+    },
+    "stage22": {
+        "origin": (704.5, 56.5),
+        "bank": (0.0, -11.53, 0),
+        "loops": {
+            "XLo1": (-53.5, -22.0, 53),
+            "XLs1": (0.0, 52.0, -90, "swap"),
+            "XLo2": (53.5, -22.0, 127),
+            "XLd1": (-38.0, -89.0, 60),
+            "XLd2": (38.0, -89.0, 120, "swap"),
+        },
+        "junctions": {"in": (-39.5, 18.5), "j1": (-9.0, 1.0), "j2": (9.0, 1.0), "out": (39.5, 18.5)},
+    },
+    "stage90": {
+        "origin": (892.0, 40.0),
+        "bank": (0.0, 15.97, 0, "mirror"),
+        "loops": {
+            "Xseries":    (0.0, -42.0, 90),
+            "Xshunt_in":  (-69.0, -43.5, 45, "swap"),
+            "Xshunt_out": (69.0, -43.5, 135),
+            "Xdrain_in":  (-45.5, 38.0, -52, "swap"),
+            "Xdrain_out": (45.5, 38.0, -128),
+        },
+        "junctions": {"in": (-12.5, 0.0), "out": (12.5, 0.0), "tj_in": (-28.2, 8.5), "tj_out": (28.2, 8.5)},
+    },
+    "top": {
+        "rf_in": (0.0, 0.0),
+        "rf_out": (954.5, 40.0),
+        "waypoints": {
+            "Xline2": [(363.88, 0.0), (393.62, 30.0)],
+            "Xline3": [(576.51, 30.0), (621.99, 75.0)],
+            "Xline4": [(794.25, 75.0), (829.25, 40.0)],
+        },
+    },
+}
 
 
 # PHYSICAL RULES
@@ -54,8 +127,7 @@ def loop_radius_um(inductance_ph):
     """Radius of the one-turn loop of the given inductance, by root finding."""
     if not inductance_ph > 0:
         raise FloorplanError(f"a loop needs a positive inductance, got {inductance_ph} pH")
-    smallest = SECTION_RADIUS_UM * math.e ** 2 / 8
-    largest = smallest
+    largest = smallest = SECTION_RADIUS_UM * math.e ** 2 / 8
     while loop_inductance_ph(largest) < inductance_ph:
         largest *= 2
     return brentq(lambda radius: loop_inductance_ph(radius) - inductance_ph, smallest, largest, xtol=1e-9)
@@ -344,11 +416,7 @@ def place_stage(name, table, netlist, bank):
                                                                                               -outline.center().y)
     outline = move * outline
     box = (outline.left, outline.bottom, outline.right, outline.top)
-
-    def placed(point):
-        point = move * db.DPoint(*point)
-        return point.x, point.y
-
+    ports = {pin: move * db.DPoint(*point) for pin, point in bank.ports.items()}
     loops = {}
     for coil, (_, inductance) in netlist.coils.items():
         if coil not in table["loops"]:
@@ -370,7 +438,7 @@ def place_stage(name, table, netlist, bank):
             raise FloorplanError(f"{name}: junction {node} is no node of {netlist.path}")
         things.setdefault(node, []).append((node, shifted(point, origin)))
     for pin, node in zip(bank.ports, netlist.bank.nodes):
-        things.setdefault(node, []).append((f"port {pin}", placed(bank.ports[pin])))
+        things.setdefault(node, []).append((f"port {pin}", (ports[pin].x, ports[pin].y)))
     for coil, loop in loops.items():
         for pin, node in zip("ab", netlist.coils[coil][0]):
             things.setdefault(node, []).append((f"{coil} {pin}", loop.terminal(pin)))

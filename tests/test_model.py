@@ -66,7 +66,7 @@ def known_lines(loss_db_per_um=0.0):
 def test_chain_follows_the_top_level():
     stages = [element[1:] for element in CHAIN if element[0] == "stage"]
     assert stages == [("stage180", 4), ("stage11", 0), ("stage45", 2), ("stage22", 1), ("stage90", 3)]
-    assert [element[1] for element in CHAIN if element[0] == "line"] == [50, 150, 100, 100, 100, 50]
+    assert [element[1] for element in CHAIN if element[0] == "line"] == [50, 100, 150, 150, 150, 50]
 
 
 def test_broken_path_is_refused():

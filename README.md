@@ -70,10 +70,11 @@ The stretch rows on the RMS phase error are missed (6.55 degrees at 60 GHz
 against 5, and over the band 17.26 against 8 and 11.56 at typical against 6),
 and the worst loss meets its stretch row of 18 dB at 17.7 dB. Noise figure
 equals the loss, since the RF path is passive, and is taken from the model.
-The whole shifter, with its coils as one-turn loops and its lines, takes
-1178 x 335 um (0.395 mm2) in the floorplan, and the five banks 4479 um2. The
-open items are listed in signoff/pending. The datasheet, built by `make
-datasheet`, has every row with its source, and its plots. The design notes
+In the demonstration placement of the floorplan the whole shifter, with its
+coils as one-turn loops and its lines, takes 1051 x 291 um (0.306 mm2), and
+the five banks 4479 um2. The open items are listed in signoff/pending. The
+datasheet, built by `make datasheet`, has every row with its source, and its
+plots. The design notes
 have the per-corner figures, each stage alone over the band, the floorplan,
 the cascade model and the planted faults.
 
