@@ -75,7 +75,7 @@ test: .venv/ready layout
 	@cat signoff/pending
 
 # PLANTED SLIPS IN THE CODE, EACH ON A COPY
-slips: .venv/ready
+slips: .venv/ready layout
 	tests/slips/run.sh
 
 # DATASHEET FROM THE LAST RUNS

@@ -303,6 +303,8 @@ unless the table routes it. ``python -m islaps.floorplan --check``, part of
 - A wire whose node has no position.
 - Two placed things on one node more than 1 um apart, which is a trace that
   the netlist lacks.
+- A coil terminal, bank port or junction point that no wire, stage pin or
+  other placed thing joins.
 - Two rings closer than 10 um, or a keep-out over a bank outline or a line.
 - A strap whose length is not written as ``N*strap``, or another wire whose
   length is.
@@ -654,6 +656,12 @@ from S11, the cascade applied from rf_out, the bit map of the isolated
 prediction swapped, the sign of the loss step flipped and the check of row
 length dropped. In ``make test`` at commit 96b724a every slip was caught by at
 least one test. We know of no slip in that list that the tests miss.
+
+One more slip, junction_trace, drops the trace from the middle junction of
+stage45 to XLs1 and joins the coil to the junction directly.
+test_project_floorplan_matches_its_netlists runs the floorplan check on
+circuits/ and the built GDS, which ``make slips`` copies with the project, and
+catches it. A missing build/layout fails the copy.
 
 Crossings
 ~~~~~~~~~

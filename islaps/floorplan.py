@@ -524,12 +524,16 @@ def check(shifter, tolerance=TOLERANCE_UM):
     """Every difference between the floorplan and the netlists, and every overlap."""
     problems = []
     for stage in shifter.stages:
+        wired = {node for ends, *_ in stage.netlist.wires.values() for node in ends} | set(stage.netlist.pins)
         for node, ((reference, point), *others) in stage.things.items():
             for what, other in others:
                 if math.dist(point, other) > tolerance:
                     problems.append(f"{stage.name} node {node}: {what} lies {math.dist(point, other):.1f} um from "
                                     f"{reference} in the floorplan, 0 um in {stage.netlist.path}, which has no wire "
                                     f"between them")
+            if not others and node not in wired:
+                problems.append(f"{stage.name} node {node}: {reference} joins nothing in {stage.netlist.path}, "
+                                f"no wire of any length")
     for trace in shifter.traces:
         where = f"{trace.stage} {trace.name}: {trace.written:g} um in {trace.source}"
         if not trace.path:

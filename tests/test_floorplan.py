@@ -163,6 +163,13 @@ def test_netlist_without_a_trace_fails(layout, capsys):
     assert "FLOORPLAN CHECK FAILED: 1 differences" in capsys.readouterr().out
 
 
+def test_terminal_that_joins_nothing_fails(layout, tmp_path):
+    circuits = rewritten(tmp_path, "stagefake.sp", "Xtrace_left in left vss wire length=38.5\n", "")
+    problems = floorplan.check(plan(layout, circuits))
+    assert len(problems) == 1
+    assert problems[0].startswith("stagefake node left: Xleft a joins nothing")
+
+
 @pytest.mark.parametrize("offset, passes", [(0.5, True), (-0.5, True), (2.0, False), (-2.0, False)])
 def test_wire_length_is_held_to_a_micrometre(layout, tmp_path, offset, passes):
     drawn = 48.5 - floorplan.fixed_point_radius_um(26.25)
@@ -265,3 +272,11 @@ def test_two_pin_coil_is_an_error(layout):
 def test_coil_without_a_place_is_an_error(layout):
     with pytest.raises(floorplan.FloorplanError, match="Xright .* has no place"):
         plan(layout, table=changed(stage={"loops": {"Xleft": (-100.0, 5.5, 0)}}))
+
+
+# THE PROJECT
+
+def test_project_floorplan_matches_its_netlists():
+    shifter = floorplan.plan_shifter(ROOT / "circuits", ROOT / "circuits", ROOT / "circuits" / "islaps.sp",
+                                     ROOT / "build" / "layout")
+    assert floorplan.check(shifter) == []

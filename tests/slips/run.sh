@@ -7,13 +7,15 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 
 # COPY OF THE PROJECT
-# The model tests read the top level and the benches, so those are copied beside the code and tests.
+# The model tests read the top level and the benches, and the floorplan test the drawn banks, so
+# those are copied beside the code and tests. A missing build/layout fails the copy.
 copy() {
     rm -rf "$work/copy"
     mkdir "$work/copy"
     for folder in islaps tests circuits benches; do
         cp -r "$project/$folder" "$work/copy/" || return 1
     done
+    mkdir "$work/copy/build" && cp -r "$project/build/layout" "$work/copy/build/" || return 1
     find "$work/copy" -name __pycache__ -prune -exec rm -rf {} +
 }
 
