@@ -21,8 +21,8 @@ class FloorplanError(Exception):
 #   bank       (x, y, rotation) of the outline's centre, the rotation counterclockwise in degrees,
 #              with "mirror" added to flip the GDS about its horizontal centre line first
 #   loops      (x, y, facing) of each coil's centre, the facing in degrees from +x towards the
-#              terminals; seen along the facing, pin a is on the left and pin b on the right, or
-#              the other way round with "swap" added
+#              terminals. Seen along the facing, pin a is on the left and pin b on the right,
+#              unless "swap" is added
 #   junctions  points by netlist node
 #   waypoints  corners of a wire or line that does not run straight, from its first node (a strap
 #              from its bank port)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "floorplan"
 SYNTHETIC = CASES / "synthetic"
 
-# Each loop faces along the axis towards its junction, 48.5 um from its centre less the radius.
+# Each loop faces its junction along the axis, and its pin a lands 48.5 um less its radius short of it.
 TABLE = {
     "top": {"rf_in": (-40.0, 60.0), "rf_out": (40.0, 60.0), "waypoints": {}},
     "stagefake": {
