@@ -44,6 +44,29 @@ def band_rms_phase_error(frequencies, phases):
     return float(errors[point]), float(frequencies[point])
 
 
+def least_step(lags):
+    """Least step in lag from state n to state n+1 and that n; lags are behind state 0, one per state."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 1 or len(lags) < 2:
+        raise BadResult(f"lags of shape {lags.shape}, expected one for each of two or more states")
+    if not np.all(np.isfinite(lags)):
+        raise BadResult(f"the lag of state {np.flatnonzero(~np.isfinite(lags))[0]} is not a number")
+    steps = wrap_signed(np.diff(lags))
+    state = int(np.argmin(steps))
+    return float(steps[state]), state
+
+
+def band_least_step(frequencies, lags):
+    """Least step over the band, its n and its frequency; lags is states x points."""
+    lags = np.asarray(lags, dtype=float)
+    if lags.ndim != 2 or lags.shape[1] != len(frequencies):
+        raise BadResult(f"lags of shape {lags.shape} for {len(frequencies)} frequencies")
+    steps = [least_step(lags[:, point]) for point in range(lags.shape[1])]
+    point = int(np.argmin([step for step, _ in steps]))
+    step, state = steps[point]
+    return step, state, float(frequencies[point])
+
+
 def rms_gain_error(gains):
     return float(np.std(np.asarray(gains, dtype=float)))
 
@@ -75,6 +98,9 @@ def state_figures(networks, centre):
     loss, state = worst_loss(gains)
     bit180 = lag_deg(phase_deg(transmission[0]), phase_deg(transmission[16]))
     band_error, band_frequency = band_rms_phase_error(networks[0].f, phase_deg(transmission))
+    band_lags = lag_deg(phase_deg(transmission[0]), phase_deg(transmission))
+    step, step_state = least_step(band_lags[:, centre])
+    band_step, band_step_state, band_step_frequency = band_least_step(networks[0].f, band_lags)
     return {
         "rms_phase_error_deg": rms_phase_error(phases),
         "rms_gain_error_db": rms_gain_error(gains),
@@ -86,6 +112,11 @@ def state_figures(networks, centre):
         "bit180_max_deg": float(np.max(bit180)),
         "band_rms_phase_error_deg": band_error,
         "band_rms_phase_error_ghz": band_frequency / 1e9,
+        "least_step_deg": step,
+        "least_step_state": step_state,
+        "band_least_step_deg": band_step,
+        "band_least_step_state": band_step_state,
+        "band_least_step_ghz": band_step_frequency / 1e9,
     }
 
 

@@ -79,6 +79,92 @@ def test_stage_step_is_a_lag():
     assert values["loss_phase_db"] - values["loss_reference_db"] == pytest.approx(0.4, abs=1e-4)
 
 
+# MONOTONIC STATES
+
+def test_delay_line_least_step():
+    networks, centre = states.read_states(CASES / "delay")
+    values = figures.state_figures(networks, centre)
+    steps = 11.25 + np.diff(make_cases.ERRORS_DEG)
+    assert values["least_step_deg"] == pytest.approx(steps.min(), abs=1e-4)
+    assert values["least_step_state"] == int(np.argmin(steps))
+
+    # Every step of a delay line grows with frequency, so the least is at the bottom of the band.
+    assert values["band_least_step_deg"] == pytest.approx(steps.min() * 57 / 60, abs=1e-4)
+    assert values["band_least_step_state"] == int(np.argmin(steps))
+    assert values["band_least_step_ghz"] == pytest.approx(57.0)
+
+
+def test_swapped_pair_gives_a_negative_step():
+    networks, centre = states.read_states(CASES / "swapped")
+    values = figures.state_figures(networks, centre)
+    pair = make_cases.SWAPPED
+    errors = make_cases.ERRORS_DEG
+    expected = -11.25 + errors[pair] - errors[pair + 1]
+    assert expected == pytest.approx(-8.66, abs=0.01)
+    assert values["least_step_deg"] == pytest.approx(expected, abs=1e-4)
+    assert values["least_step_state"] == pair
+    assert values["band_least_step_deg"] == pytest.approx(expected * 64 / 60, abs=1e-4)
+    assert values["band_least_step_state"] == pair
+    assert values["band_least_step_ghz"] == pytest.approx(64.0)
+
+
+def lags_of(steps):
+    return figures.lag_deg(0.0, -np.concatenate([[0.0], np.cumsum(steps)]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_step_in_both_orders(order):
+    steps = np.full(31, 11.25)
+    first, second = (4, 25)[::order]
+    steps[first], steps[second] = -2.0, -5.0
+    assert figures.least_step(lags_of(steps)) == (pytest.approx(-5.0), second)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_least_step_in_both_orders(order):
+    shallow, deep = np.full(31, 11.25), np.full(31, 11.25)
+    shallow[7], deep[20] = -3.0, -6.0
+    frequencies = np.array([57e9, 64e9])[::order]
+    lags = np.column_stack([lags_of(shallow), lags_of(deep)][::order])
+    step, state, frequency = figures.band_least_step(frequencies, lags)
+    assert step == pytest.approx(-6.0)
+    assert state == 20
+    assert frequency == 64e9
+
+
+def test_least_step_across_the_wrap():
+    # State 1 lags state 0 by -1 degree, which reads as 359, and state 31 lags by more than a turn.
+    steps = np.full(31, 12.5)
+    steps[0] = -1.0
+    lags = lags_of(steps)
+    assert lags[1] == pytest.approx(359.0) and lags[31] == pytest.approx(14.0)
+    step, state = figures.least_step(lags)
+    assert step == pytest.approx(-1.0)
+    assert state == 0
+
+
+def test_least_step_refuses_a_lag_that_is_not_a_number():
+    lags = lags_of(np.full(31, 11.25))
+    lags[5] = np.nan
+    with pytest.raises(BadResult, match="state 5 is not a number"):
+        figures.least_step(lags)
+    with pytest.raises(BadResult, match="shape"):
+        figures.least_step(lags[:1])
+    with pytest.raises(BadResult, match="for 3 frequencies"):
+        figures.band_least_step(np.array([57e9, 60e9, 64e9]), np.zeros((32, 2)))
+
+
+def test_swapped_set_with_a_state_missing_is_refused(tmp_path):
+    for state in range(32):
+        if state != make_cases.SWAPPED + 1:
+            shutil.copy(CASES / "swapped" / f"state_{state}.s2p", tmp_path)
+    done = subprocess.run([sys.executable, "-m", "islaps.states", str(tmp_path)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+    assert done.returncode != 0
+    assert f"state_{make_cases.SWAPPED + 1}.s2p: no such file" in done.stderr
+    assert "least_step" not in done.stdout
+
+
 # MEASURED FORMATS
 
 @pytest.mark.parametrize("file", ["state_5_ghz_db.s2p", "state_5_mhz_ma.s2p", "state_5_khz_ri.s2p"])

@@ -19,6 +19,11 @@ REFLECTION = 0.1
 # still there and only the count of numbers on the row shows the fault.
 SHORT_ROW = 11
 
+# SWAPPED PAIR
+# The delay line with the files of states 13 and 14 traded, so the step from 13 to 14 is the one
+# negative step, of -11.25 degrees plus the two states' errors.
+SWAPPED = 13
+
 # BAND TILT
 # Every state's error is ERRORS_DEG times a weight that falls linearly from 2 at one band end to 1 at
 # the other, so the RMS phase error at the heavy end is exactly twice that at the light end.
@@ -118,6 +123,9 @@ def cases():
     rows[SHORT_ROW - 1] = "  ".join(rows[SHORT_ROW - 1].split()[:7])
     short_row["state_9.s2p"] = "\n".join(rows)
     unmatched = {f"state_{state}.s2p": unmatched_state(state) for state in range(32)}
+    swapped = dict(delay)
+    swapped[f"state_{SWAPPED}.s2p"] = delay[f"state_{SWAPPED + 1}.s2p"]
+    swapped[f"state_{SWAPPED + 1}.s2p"] = delay[f"state_{SWAPPED}.s2p"]
     tilt_low = {f"state_{state}.s2p": tilt_state(state, "low") for state in range(32)}
     tilt_high = {f"state_{state}.s2p": tilt_state(state, "high") for state in range(32)}
     formats = {
@@ -128,7 +136,7 @@ def cases():
         "state_5_admittance.s2p": analyser_file(5, "GHz", "DB").replace("# GHz S DB", "# GHz Y DB"),
     }
     return {"delay": delay, "truncated": truncated, "garbled": garbled, "short_row": short_row, "unmatched": unmatched,
-            "tilt_low": tilt_low, "tilt_high": tilt_high, "formats": formats}
+            "swapped": swapped, "tilt_low": tilt_low, "tilt_high": tilt_high, "formats": formats}
 
 
 if __name__ == "__main__":
