@@ -38,11 +38,16 @@ floorplan: .venv/ready layout
 	$(PYTHON) -m islaps.floorplan --circuits $(FLOORPLAN_CIRCUITS) --table --png doc/floorplan.png
 
 # STATES AT TYPICAL
+# Each parameter that a row varies with at = {...} is held at its nominal value, so every row is judged
+# on the one nominal run. signoff sim exits 1 when a row misses, which must not hide the tables, so the
+# reader decides: it fails unless all 32 state files of that run are there.
+NOMINAL := strap=1 bank_load=0 coil_scale=1
+
 typ: .venv/ready layout
-	signoff sim signoff/islaps.toml states --corner typ --samples 0
-	mkdir -p build/typ
-	cp $(RUNS)/islaps.sim.states/spec/states/typ/state_*.s2p build/typ/
-	$(PYTHON) -m islaps.states --tables build/typ
+	rm -rf build/typ
+	signoff sim signoff/islaps.toml states --corner typ --samples 0 $(NOMINAL:%=--at %) --out build/typ \
+		|| echo "signoff sim exited with status $$?, so some row missed or the run failed"
+	$(PYTHON) -m islaps.states --tables build/typ/spec/states/typ*
 
 # STATES AT EVERY CORNER, WITH MISMATCH
 corners: .venv/ready layout
