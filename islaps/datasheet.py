@@ -545,8 +545,9 @@ def build(build_folder, model_folder, root, doc):
                     "Output return loss difference (dB)"], body), ""]
 
     text += ["## Switching, power and area", "",
-             f"A word applied at the pins settles within 1 degree at 60 GHz after {max(settle.values()):.2f} ns at the "
-             f"worst corner ({max(settle, key=settle.get)}), from the switching testbench ({driven['switching']}). "
+             f"After a word changes at the pins, every driver output and switch gate is within 30 mV of its "
+             f"operating point in {max(settle.values()):.2f} ns at the worst corner ({max(settle, key=settle.get)}), "
+             f"from the switching testbench ({driven['switching']}). "
              f"The static driver power is {power['static_power_nw']:.1f} nW at {typical} for the largest word "
              f"({power['static_power_word']:.0f}) and {power['least_power_nw']:.1f} nW for the least, from the power "
              f"testbench ({driven['power']}). Both come from {title}.", ""]

@@ -259,7 +259,9 @@ def test_switching_sequence_of_known_lags():
     lag = np.array([lags[words[i]] for i in index])
     signal = 0.1 * np.cos(2 * np.pi * 60e9 * time - np.radians(lag))
     ac_phases = figures.wrap_signed([-90.0 - lags[word] for word in words])
-    values = tone.switching_figures(time, signal, words, hold, ac_phases)
+    levels = np.array([[1.2 * (word & 1)] for word in words])
+    gates = (time, levels[index], levels)
+    values = tone.switching_figures(time, signal, words, hold, ac_phases, gates, 0.4e-9)
     assert values["lag4_deg"] == pytest.approx(40.0, abs=1e-6)
     assert values["bit_weight_error_pct"] == pytest.approx(5 / 45 * 100, abs=1e-4)
     assert values["settle_ns"] < 0.05
