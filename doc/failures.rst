@@ -28,6 +28,39 @@ Port named gnd
   nothing, so the 13 pH strap was shorted and the step read 177.5 degrees
   whatever the strap. The returns are now named ``gnd1`` and ``gnd2``.
 
+Tables of make typ never printed
+  On a clean clone ``make typ`` stopped at the exit status of ``signoff sim``,
+  which is 1 whenever a row misses at typical (the band rows do), so the
+  tables were never printed. It also simulated the five variants of the
+  project's rows with ``at``. It now holds each varied parameter at its
+  nominal value with ``--at``, so one run remains, and the reader of the 32
+  state files decides. It prints the tables when all 32 are there and fails
+  otherwise.
+
+Tone windows with the step left free
+  With the tone gated on and no step limit, ngspice took 2 ps steps in the
+  window and the fitted phase of word 0 was 63 degrees off the run held to
+  0.5 ps. The charges that the tone moves are far below ``chgtol``
+  (1e-14 C), so truncation error never limits the step. A lower ``chgtol``
+  left 13 degrees, and ``trtol=1`` with it 3 degrees. A capacitor driven at
+  300 GHz in the windows held the step through its own truncation error, but
+  30 percent of the steps were rejected. The bench now sets
+  ``nostepsizelimit`` between the windows, which ngspice reads again at every
+  resume, and stops on the corners of the gate pulse.
+
+Resume after the last window
+  In a trial deck the stop-and-resume loop resumed once more after the run
+  had reached its end, and ngspice then started the whole transient again
+  (``Note: run starting``). The switching bench resumes once to the end after
+  its last stop.
+
+Gates judged through the tone window
+  A first trial of the gate reduction judged the gates up to the end of each
+  hold, on a typical run of the new switching bench, and no word settled. The gates of stage180
+  follow the tone by about 20 mV inside the window. They are now judged from
+  the pin edge to the start of the window, and a gate still more than 30 mV
+  away there counts the whole hold.
+
 180 degree stage
 ----------------
 

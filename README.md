@@ -59,6 +59,13 @@ The project's own rows, on the same runs:
 | Model agreement, tight | at most 0.1 deg | 0.008 deg | typ | yes |
 | Words still moving at the end of their hold | 0 | 0 | every corner | yes |
 
+The rows on monotonic states came after that run. From `signoff sim` of the
+states bench, the least step from one state to the next at 60 GHz is 4.21
+degrees at typical and -3.11 at fast_cold (states 15 to 16), and over the band
+-6.22 degrees at typical (states 23 to 24 at 57 GHz) and -13.95 at fast_cold
+(15 to 16 at 64 GHz), so the binding row is open at fast_cold and the stretch
+row is missed.
+
 The model agreement is a check of the cascade: the model chains the same
 linear stage netlists that the whole circuit holds, so it agrees to within
 numerical noise unless the chain itself is wrong. What the model adds is
@@ -96,16 +103,20 @@ The floorplan is drawn by `make floorplan`.
 
 ## Commands
 
+`make typ` runs the states bench at typical on the nominal circuit only, with
+every parameter that a project row varies held at its nominal value, and
+prints S21 phase, S21 gain, S11 and S22 against frequency for all 32 states.
+A row missed at typical is reported by `signoff sim` but does not stop the
+tables. The command fails unless all 32 Touchstone files were written, and
+leaves them in build/typ/spec/states/.
+
 `make test` draws the core, runs the tests of the reduction, the model, the
 datasheet and the floorplan, applies each slip in tests/slips/ to a copy of the
 project and fails unless a test catches it (`make slips`), checks the stage
 netlists and the top level against the floorplan, then runs `signoff run` on
 each configuration in signoff/ and prints the open items in signoff/pending.
-CI (.ci/run) calls it.
-
-`make typ` runs the states bench at typical and prints S21 phase, S21 gain, S11
-and S22 against frequency for all 32 states. The Touchstone files are left in
-build/typ/.
+CI (.ci/run) calls `make typ` and then `make test`, and prints its user,
+system and wall time.
 
 `make corners` runs the states bench at every corner and over the fixed-seed
 mismatch samples.
