@@ -108,7 +108,7 @@ every parameter that a project row varies held at its nominal value, and
 prints S21 phase, S21 gain, S11 and S22 against frequency for all 32 states.
 A row missed at typical is reported by `signoff sim` but does not stop the
 tables. The command fails unless all 32 Touchstone files were written, and
-leaves them in build/typ/spec/states/.
+leaves them in the run's folder under build/typ/spec/states/.
 
 `make test` draws the core, runs the tests of the reduction, the model, the
 datasheet and the floorplan, applies each slip in tests/slips/ to a copy of the
