@@ -9,7 +9,7 @@ ISLAPS switching, 60 GHz tone at the end of each of the words 0 1 2 4 8 16 31 0
 .include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
-* The post step assumes 4 ns a word and this word order.
+* The post step assumes 4 ns a word, a 0.4 ns tone window and this word order.
 .param hold=4n edge=50p window=0.4n ramp=50p
 .csparam pin_high={vdd} hold={hold} window={window} ramp={ramp}
 * Gear at this step reads up to 2.4 degrees of integration error in a word's lag against the
