@@ -99,6 +99,92 @@ def tilt_state(state, heavy_end):
     return touchstone(transmission, reflection, reflection)
 
 
+# P1DB STEPS
+# A 60 GHz tone at each available power, the reference first, with a known compression at each step.
+# The waves are written as ngspice's wrdata writes them, 8 points a period. The output has a
+# 3rd harmonic, an offset and a start-up ring that dies out before the fitted windows.
+P1DB_HZ = 60e9
+GENERATED = "* Written by tests/cases/make_cases.py"
+P1DB_POWERS_DBM = [-10.0, 8.0, 9.5, 11.0, 12.5]
+P1DB_COMPRESSION_DB = [0.0, -0.05, 0.6, 1.4, 2.5]
+P1DB_EXPECTED_DBM = 9.5 + (1.0 - 0.6) / (1.4 - 0.6) * 1.5
+P1DB_GAIN_DB = -12.0
+P1DB_POINTS = 8
+P1DB_HOLDS_NS = [0.45, 0.5, 0.5, 0.5, 0.5]
+
+# Off-switch terminals of the small hierarchy below. In word 0 stage180's a node is the lowest of
+# the off ones (-0.8 V), its b node dips lower (-1.0 V) but is on, and a -2 V start-up dip of the
+# a node falls before the fitted windows.
+P1DB_NODES = {"xdut.xstage180.bank_in": (0.0, 0.6), "xdut.xstage180.a": (-0.3, 0.5), "xdut.xstage180.b": (-0.1, 0.9),
+              "xdut.xstage11.bank_in": (0.0, 0.4), "xdut.xstage11.a": (-0.1, 0.3), "xdut.xstage11.b": (0.0, 0.35)}
+P1DB_LEAST_V = {0: ("xdut.xstage180.a", -0.8), 16: ("xdut.xstage180.b", -1.0)}
+
+
+def p1db_wave(power_dbm, compression_db, hold_ns, drift_db=0.0, points=P1DB_POINTS):
+    """Columns of one power step; the output starts drift_db below its final amplitude and rises with 0.5 ns."""
+    period = 1 / P1DB_HZ
+    time = np.arange(round(hold_ns * 1e-9 / period * points) + 1) * period / points
+    angle = 2 * np.pi * P1DB_HZ * time
+    source = np.sqrt(8 * 50 * 1e-3 * 10 ** (power_dbm / 10))
+    output = np.sqrt(2 * 50 * 1e-3 * 10 ** ((power_dbm + P1DB_GAIN_DB - compression_db) / 10))
+    settling = 10 ** (-drift_db / 20 * np.exp(-time / 0.5e-9))
+    ring = 0.5 * output * np.exp(-time / 5e-12) * np.cos(2 * np.pi * 45e9 * time)
+    columns = {"rf_out": output * settling * np.sin(angle - 1.1) + 0.1 * output * np.sin(3 * angle) + 0.002 + ring,
+               "time": time, "tone": source * np.sin(angle)}
+    for name, (offset, swing) in P1DB_NODES.items():
+        columns[name] = offset + swing * np.cos(angle)
+    columns["xdut.xstage180.a"] = np.where(time < 0.02e-9, -2.0, columns["xdut.xstage180.a"])
+    names = list(columns)
+    lines = [GENERATED, " time            " + "".join(f" {name:<17}" for name in names)]
+    for row in range(len(time)):
+        lines.append(f" {time[row]:.8e}" + "".join(f" {columns[name][row]: .8e}" for name in names))
+    return "\n".join(lines) + "\n"
+
+
+def p1db_files(powers=P1DB_POWERS_DBM, compressions=P1DB_COMPRESSION_DB, holds=P1DB_HOLDS_NS, word=0, drifts=None):
+    drifts = drifts or [0.0] * len(powers)
+    rows = [GENERATED, f"word {word}", "powers " + " ".join(f"{power:g}" for power in powers),
+            "index power_dbm amplitude_v hold_ns"]
+    files = {}
+    for index, (power, compression, hold, drift) in enumerate(zip(powers, compressions, holds, drifts)):
+        rows.append(f"{index} {power:g} {np.sqrt(8 * 50 * 1e-3 * 10 ** (power / 10)):g} {hold:g}")
+        files[f"p1db_{index}.txt"] = p1db_wave(power, compression, hold, drift)
+    files["p1db_powers.txt"] = "\n".join(rows) + "\n"
+    return files
+
+
+# A top level of two stages and a driver of kit inverters, each bank with one switch in either state.
+P1DB_CIRCUIT = GENERATED + """
+.subckt islaps rf_in rf_out b0 b1 b2 b3 b4 vdd vss
+Xdriver b0 b4 g0 g4 g0_n g4_n vdd vss driver
+Xstage180 rf_in mid g4 g4_n vss stage
+Xstage11 mid rf_out g0 g0_n vss stage
+.ends islaps
+
+.subckt driver b0 b4 g0 g4 g0_n g4_n vdd vss
+X0n g0_n b0 vdd vss sg13g2_inv_4
+X0 g0 g0_n vdd vss sg13g2_inv_4
+X4n g4_n b4 vdd vss sg13g2_inv_4
+X4 g4 g4_n vdd vss sg13g2_inv_4
+.ends driver
+
+.subckt stage in out g g_n vss
+Xlead in bank_in vss wire length={10*strap}
+Xbank bank_in out a b g g_n vss bank
+.ends stage
+
+.subckt bank in out a b g g_n vss
+XMa in gate_a a vss sg13_lv_nmos w=10u l=0.13u
+XRa gate_a g vss rppd w=0.5u l=10u $ low-pass select
+XMb in gate_b b vss sg13_lv_nmos w=10u
++ l=0.13u
+XRb1 gate_b mid_b vss rppd w=0.5u l=5u
+XRb2 mid_b g_n vss rppd w=0.5u l=5u
+XRbias a vss vss rppd w=0.5u l=20u
+.ends bank
+"""
+
+
 def write(folder, files):
     folder.mkdir(exist_ok=True)
     for name, text in files.items():
@@ -128,7 +214,8 @@ def cases():
         "state_5_admittance.s2p": analyser_file(5, "GHz", "DB").replace("# GHz S DB", "# GHz Y DB"),
     }
     return {"delay": delay, "truncated": truncated, "garbled": garbled, "short_row": short_row, "unmatched": unmatched,
-            "tilt_low": tilt_low, "tilt_high": tilt_high, "formats": formats}
+            "tilt_low": tilt_low, "tilt_high": tilt_high, "formats": formats, "p1db": p1db_files(),
+            "p1db_circuits": {"islaps.sp": P1DB_CIRCUIT}}
 
 
 if __name__ == "__main__":
