@@ -7,8 +7,9 @@ LAYOUTS := $(BANKS:%=build/layout/%.gds)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RUNS := build/signoff
 FLOORPLAN_CIRCUITS ?= circuits
+CORNER ?= typ
 
-.PHONY: all typ corners stages model crossings layout extract floorplan test slips datasheet clean
+.PHONY: all typ corners stages model crossings p1db layout extract floorplan test slips datasheet clean
 
 all: test
 
@@ -62,6 +63,17 @@ model: .venv/ready layout
 crossings: .venv/ready layout
 	signoff sim crossings/islaps.toml states --samples 0 -j 2 --out build/crossings
 	$(PYTHON) -m islaps.crossings build/crossings/spec/values.csv
+
+# P1DB AT ONE CORNER
+# The figures are printed whenever the run left its files, and make then stops on the run's status.
+p1db: .venv/ready layout
+	rm -rf build/p1db/$(CORNER)
+	signoff sim signoff/islaps.toml p1db --corner $(CORNER) --samples 0 -j 1 --out build/p1db/$(CORNER); \
+	status=$$?; \
+	mkdir -p build/p1db/$(CORNER); \
+	git describe --always --abbrev=7 --dirty=" with uncommitted changes" > build/p1db/$(CORNER)/commit; \
+	echo "p1db at $(CORNER), commit $$(cat build/p1db/$(CORNER)/commit)"; \
+	$(PYTHON) -m islaps.p1db build/p1db/$(CORNER)/spec/p1db/$(CORNER) && exit $$status
 
 test: .venv/ready layout
 	$(PYTHON) -m pytest -q tests

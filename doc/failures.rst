@@ -28,6 +28,21 @@ Port named gnd
   nothing, so the 13 pH strap was shorted and the step read 177.5 degrees
   whatever the strap. The returns are now named ``gnd1`` and ``gnd2``.
 
+Every node saved in the P1dB bench
+  The first P1dB run saved every node and wrote 164 MB for one 2 ns power
+  step, most of it the kit's buffers and the extracted banks' inner nets. The
+  deck now saves the source, rf_out and the switch terminals at the stage
+  level, and the reduction fails on an off switch whose terminals are not
+  saved.
+
+Tone read low after linearize
+  The first P1dB runs read the source 0.02 dB below the power set at every
+  step, and the reduction refused them. ``linearize`` interpolates in straight
+  lines between the simulator's time points, a 32nd of a period apart, which
+  loses about 0.2 percent of a 60 GHz tone's amplitude. The deck now writes
+  the simulator's own points, and the reduction fits the tone with its low
+  harmonics at those points.
+
 180 degree stage
 ----------------
 

@@ -138,6 +138,14 @@ both states and each line, cascades them in the order of the top level, and
 prints every state's predicted lag and gain beside those of the whole circuit
 as transistors.
 
+`make p1db` runs the P1dB bench at one corner, typical unless `CORNER=name` is
+given, into build/p1db/CORNER/ and prints the gain at each power step with the
+figures. The bench drives word 0, which compressed first of the words checked,
+with a 60 GHz tone from a 50 ohm source at -10, 8, 9.5 and 11 dBm of
+available power. The input 1 dB compression point is interpolated between the
+two steps around it, and the run fails when no step reaches 1 dB. CI runs the
+bench at slow_hot only, for the row p1db (at least 10 dBm).
+
 `make datasheet` builds doc/datasheet.md and its plots from the last
 `signoff run` of each configuration, so it follows `make test`.
 
@@ -161,7 +169,7 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | circuits/ | One SPICE subcircuit per block: banks (leaf cells), stages, coil, line, driver, top |
-| benches/ | ngspice decks: states, switching, power, one per stage and one for the lines |
+| benches/ | ngspice decks: states, switching, power, P1dB, one per stage and one for the lines |
 | islaps/ | The reduction from ngspice results to the specification's figures, the cascade model, the datasheet and the floorplan |
 | layout/ | The Magic script that draws the banks, and the script that draws their picture |
 | crossings/ | Configuration of the crossings outside the locked corners |
