@@ -66,6 +66,7 @@ crossings: .venv/ready layout
 
 # P1DB AT ONE CORNER
 # The figures are printed whenever the run left its files, and make then stops on the run's status.
+# signoff sim holds the row p1db at whichever corner it runs, so any corner under 10 dBm fails here.
 p1db: .venv/ready layout
 	rm -rf build/p1db/$(CORNER)
 	signoff sim signoff/islaps.toml p1db --corner $(CORNER) --samples 0 -j 1 --out build/p1db/$(CORNER); \

@@ -9,10 +9,10 @@ ISLAPS input P1dB, 60 GHz tone at rising available power through one word
 .include ../circuits/driver.sp
 .include ../circuits/islaps.sp
 
-* Words 0 and 8 compressed first of words 0, 8, 16 and 31 at typical, within 0.05 dB of each
-* other and 1 dB ahead of the others, and word 0 compressed 0.15 dB earlier than word 8 at slow_hot.
-* In both, stage180's low-pass nodes hang on 10 kohm bias resistors and are pumped negative with a
-* time constant of about 0.5 ns, so every power above the small-signal reference is held 1.5 ns.
+* Word 0 compresses first at slow_hot, where the row is held (8.81 dBm against 8.96 for word 8).
+* Word 8 compresses first at typ, slow_cold and fast_cold, by up to 0.19 dB, and words 16 and 31
+* about 1 dB later at typ. The low-pass nodes of stage180 hang on 10 kohm bias resistors and are pumped
+* negative with a time constant of about 0.5 ns, so every step above the reference is held 1.5 ns.
 .param word=0 hold=1.5n reference_hold=0.6n
 .param bit0={floor(word/1)-2*floor(word/2)} bit1={floor(word/2)-2*floor(word/4)}
 .param bit2={floor(word/4)-2*floor(word/8)} bit3={floor(word/8)-2*floor(word/16)}

@@ -610,6 +610,67 @@ match in signoff/pending.
 Noise figure is taken from the model as equal to the loss, since the RF path
 is passive. The datasheet lists it for every state.
 
+Linearity
+~~~~~~~~~
+
+We take the input P1dB as the available power of the 50 ohm source at which
+the transducer gain at 60 GHz has fallen 1 dB below its value at -10 dBm. The
+P1dB bench steps a tone through -10, 8, 9.5 and 11 dBm, each step a transient
+of its own from the operating point, and the reduction fits the fundamental of
+the source and of rf_out over the last 12 whole periods of each step. The 1 dB
+point is interpolated between the two steps around it. The figures below are
+from ``make p1db`` at every corner at commit c86f711, and from the same bench
+with ``--at word=8`` at that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_cold_cap_low
+   * - Input P1dB, word 0 (dBm)
+     - 9.67
+     - 8.81
+     - 10.38
+     - 10.02
+     - 9.64
+   * - Input P1dB, word 8 (dBm)
+     - 9.62
+     - 8.96
+     - 10.29
+     - 9.83
+     - 9.84
+   * - Small-signal gain, word 0 (dB)
+     - -11.20
+     - -14.17
+     - -10.23
+     - -8.85
+     - -9.26
+   * - Least off-switch voltage at 11 dBm, word 0 (V)
+     - -0.94
+     - -0.88
+     - -0.99
+     - -0.99
+     - -1.00
+   * - Lowest mean of an off-switch node at 11 dBm, word 0 (V)
+     - -0.18
+     - -0.16
+     - -0.15
+     - -0.15
+     - -0.20
+
+The least off-switch voltage is the swing of stage180's input node, and the
+lowest mean is on one of stage180's low-pass nodes, pumped negative through
+its 10 kohm bias resistor. The worst word depends on the corner. Word 8, whose
+stage90 switches are off as well, compresses first at typ, slow_cold and
+fast_cold, and word 0 at slow_hot and fast_cold_cap_low. The bench runs word
+0, the worst at slow_hot, where the row is held. In a first run of the same
+steps at typ, words 16 and 31 compressed at 10.6 dBm. Only slow_cold meets
+10 dBm in both words.
+
 Planted faults
 ~~~~~~~~~~~~~~
 
@@ -678,3 +739,5 @@ Open points
   0.26 dB to spare, against 12.4 dB for the previous design. We have not
   split the rise between its causes. In the review, the coils' temperature
   term alone took the previous design from 12.4 to 13.8 dB.
+- Input P1dB is under 10 dBm at slow_hot (8.81 dBm), typ and
+  fast_cold_cap_low, and at fast_cold in word 8 (see Linearity).

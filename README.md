@@ -144,7 +144,9 @@ figures. The bench drives word 0, which compressed first of the words checked,
 with a 60 GHz tone from a 50 ohm source at -10, 8, 9.5 and 11 dBm of
 available power. The input 1 dB compression point is interpolated between the
 two steps around it, and the run fails when no step reaches 1 dB. CI runs the
-bench at slow_hot only, for the row p1db (at least 10 dBm).
+bench at slow_hot only, for the row p1db (at least 10 dBm). `signoff sim` holds
+that row at whichever corner it runs, so `make p1db` prints the figures and then
+fails at any corner under 10 dBm.
 
 `make datasheet` builds doc/datasheet.md and its plots from the last
 `signoff run` of each configuration, so it follows `make test`.
