@@ -709,7 +709,9 @@ runs the tests there. Each patch is a deliberate slip: return_loss_out taken
 from S11, the cascade applied from rf_out, the bit map of the isolated
 prediction swapped, the sign of the loss step flipped and the check of row
 length dropped. In ``make test`` at commit 96b724a every slip was caught by at
-least one test. We know of no slip in that list that the tests miss.
+least one test. We know of no slip in that list that the tests miss. The
+slip of the P1dB reduction, the available power taken twice too high, came
+later, and ``tests/slips/run.sh`` at commit fc4b613 caught all six.
 
 Crossings
 ~~~~~~~~~
