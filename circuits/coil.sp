@@ -27,12 +27,34 @@ Xca a vss cparasitic c={cend}
 Xcb b vss cparasitic c={cend}
 .ends coil
 
+* MICROSTRIP OVER THE METAL1 PLANE
+* L and C per um of a strip over the Metal1 plane, from the closed-form formulas of Hammerstad and
+* Jensen ("Accurate models for microstrip computer-aided design", 1980) with their correction for the
+* strip's thickness: zair is the impedance of the strip in air, and eopen the effective permittivity
+* of a strip with oxide below and air above. Heights are from the Metal1 top (SG13G2 Process
+* Specification section 2.16): TopMetal1 4.97 um (four ILD of 0.54 um, Metal2 to Metal5 of 0.49 um and
+* TILDTM1 of 0.85 um), TopMetal2 9.77 um (with TopMetal1's 2 um and TILTM2's 2.8 um), in oxide of
+* er = 4.1.
+.func hjfill(u) {6+(2*3.14159265-6)*exp(-pow(30.666/u,0.7528))}
+.func zair(u) {59.958*ln(hjfill(u)/u+sqrt(1+4/(u*u)))}
+.func widen(u,th) {th/3.14159265*ln(1+4*exp(1)/(th/pow(tanh(sqrt(6.517*u)),2)))}
+.func hja(u) {1+ln((pow(u,4)+pow(u/52,2))/(pow(u,4)+0.432))/49+ln(1+pow(u/18.1,3))/18.7}
+.func hjb(er) {0.564*pow((er-0.9)/(er+3),0.053)}
+.func eopen(u,er) {(er+1)/2+(er-1)/2*pow(1+10/u,-hja(u)*hjb(er))}
+.func lstrip(w,h,t) {zair(w/h+widen(w/h,t/h))/2.998e8*1e-6}
+.func cstrip(w,h,t,er,open) {(open*eopen(w/h+0.5*(1+1/cosh(sqrt(er-1)))*widen(w/h,t/h),er)
++ *pow(zair(w/h+widen(w/h,t/h))/zair(w/h+0.5*(1+1/cosh(sqrt(er-1)))*widen(w/h,t/h)),2)+(1-open)*er)
++ /(zair(w/h+widen(w/h,t/h))*2.998e8)*1e-6}
+
 * WIRE
-* Leads and straps on TopMetal1: 0.33 pH/um, Q = 15 at 60 GHz and 27 C with TC1RSTM1
-* (3700 ppm/K), and 0.098 fF/um to the substrate, half at each end.
+* Leads, straps and the traces that join coil terminals: TopMetal1, 3 um wide, over the plane. The
+* oxide above it (TILTM2, the TopMetal2 level and the passivation) is thicker than the 4.97 um below,
+* so the strip is taken as embedded, with er as its effective permittivity: 0.418 pH/um and
+* 0.109 fF/um. Q = 15 at 60 GHz and 27 C, with TC1RSTM1 (3700 ppm/K).
 .subckt wire a b vss length=30
-L1 a mid {0.33p*length}
-R1 mid b {2*3.14159265*60e9*0.33p*length/15} tc1=3.7e-3
-Xca a vss cparasitic c={0.049f*length}
-Xcb b vss cparasitic c={0.049f*length}
+.param lum={lstrip(3,4.97,2)} cum={cstrip(3,4.97,2,4.1,0)}
+L1 a mid {lum*length}
+R1 mid b {2*3.14159265*60e9*lum*length/15} tc1=3.7e-3
+Xca a vss cparasitic c={cum*length/2}
+Xcb b vss cparasitic c={cum*length/2}
 .ends wire
