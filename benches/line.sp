@@ -9,8 +9,8 @@ Vin in 0 dc 0 ac 1 portnum 1 z0 50
 Vout out 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
-* Every length that circuits/line.sp builds, so any line of the top level has its two-port.
-foreach microns 50 100 150 200 250 300 350 400
+* Every length of the top level, so that the model has each line's two-port.
+foreach microns 50 86.1 67.1 133.6 83.1
   alterparam length = $microns
   reset
   sp lin 15 57e9 64e9

@@ -6,13 +6,13 @@ Xdriver b0 b1 b2 b3 b4 g0 g1 g2 g3 g4 g0_n g1_n g2_n g3_n g4_n vdd vss driver
 * those of the floorplan.
 Xline0 rf_in n1 vss line length=50
 Xstage180 n1 n2 g4 g4_n vss stage180
-Xline1 n2 n3 vss line length=100
+Xline1 n2 n3 vss line length=86.1
 Xstage11 n3 n4 g0 g0_n vss stage11
-Xline2 n4 n5 vss line length=150
+Xline2 n4 n5 vss line length=67.1
 Xstage45 n5 n6 g2 g2_n vss stage45
-Xline3 n6 n7 vss line length=150
+Xline3 n6 n7 vss line length=133.6
 Xstage22 n7 n8 g1 g1_n vss stage22
-Xline4 n8 n9 vss line length=150
+Xline4 n8 n9 vss line length=83.1
 Xstage90 n9 n10 g3 g3_n vss stage90
 Xline5 n10 rf_out vss line length=50
 

@@ -2,33 +2,32 @@
 Xbank n1 n2 x1 x2 gnd_rf g g_n vss bank11
 
 * T SECTIONS
-XLo1 in_XLo1 j1_XLo1 vss coil l=66.2p $ outer arm, set with the inner arm for match in both states
-XLs1 j1_XLs1 j2_XLs1 vss coil l=155.8p $ inner arms of both sections
-XLo2 j2_XLo2 out_XLo2 vss coil l=66.2p $ mirror of XLo1
+XLs1 j1_XLs1 j2_XLs1 vss coil l=125.4p $ inner arms of both sections
 
 * DRAIN COILS
 * Each resonates its drain node (switch, XCx, wiring and its own ends) near 35 GHz, below the band,
 * as estimated from the extracted drain capacitance at 60 GHz.
 * Above that resonance the drain node stays capacitive with little spread over the band, and the
 * step comes out nearly flat. The coils also hold x1 and x2 at vss.
-XLd1 d1 vss vss coil l=208.9p
-XLd2 d2 vss vss coil l=208.9p
+XLd1 d1 vss vss coil l=161.3p
+XLd2 d2 vss vss coil l=161.3p
+
+* OUTER ARMS
+* Traces alone, whose inductance the outer arms need.
+Xarm_in in j1 vss wire length=66.7
+Xarm_out j2 out vss wire length=66.7
 
 * JUNCTION TRACES
 * Lengths from the floorplan.
-Xtrace_in_XLo1 in in_XLo1 vss wire length=9.4
-Xtrace_j1_XLo1 j1 j1_XLo1 vss wire length=19.2
-Xtrace_j1_XLs1 j1 j1_XLs1 vss wire length=4
-Xtrace_j2_XLs1 j2 j2_XLs1 vss wire length=4
-Xtrace_j2_XLo2 j2 j2_XLo2 vss wire length=19.2
-Xtrace_out_XLo2 out out_XLo2 vss wire length=9.4
+Xtrace_j1_XLs1 j1 j1_XLs1 vss wire length=7.9
+Xtrace_j2_XLs1 j2 j2_XLs1 vss wire length=7.9
 
 * LEADS AND STRAP
 * Lengths from the floorplan.
-Xlead_n1 j1 n1 vss wire length=1
-Xlead_n2 j2 n2 vss wire length=1
-Xlead_x1 x1 d1 vss wire length=29.1
-Xlead_x2 x2 d2 vss wire length=29.1
+Xlead_n1 j1 n1 vss wire length=10
+Xlead_n2 j2 n2 vss wire length=10
+Xlead_x1 x1 d1 vss wire length=9.2
+Xlead_x2 x2 d2 vss wire length=9.3
 Xstrap gnd_rf vss vss wire length={9.3*strap}
 
 * EXTRACTION MARGIN

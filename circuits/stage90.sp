@@ -2,38 +2,40 @@
 Xbank bank_in bank_out tap_in tap_out gnd1 gnd2 g g_n vss bank90
 
 * PI COIL
-Xseries in_Xseries out_Xseries vss coil l=109.6p $ with the Pi capacitors a 90 degree low-pass Pi in the phase state
+Xseries in_Xseries out_Xseries vss coil l=77.4p $ with the Pi capacitors a 90 degree low-pass Pi in the phase state
 
 * SHUNT COILS
 * In the reference state each resonates its Pi node through the on shunt switch near 66 GHz, above
 * the band, so the bypass carries the signal.
-Xshunt_in in_Xshunt_in tj_in_Xshunt_in vss coil l=109.4p
-Xshunt_out out_Xshunt_out tj_out_Xshunt_out vss coil l=109.4p
+Xshunt_in in_Xshunt_in tj_in_Xshunt_in vss coil l=65.8p
+Xshunt_out out_Xshunt_out tj_out_Xshunt_out vss coil l=65.8p
 
 * DRAIN COILS
 * With the shunt coils each resonates the off shunt switch and the tap wiring near 83 GHz, above the
 * band, so that the shunt branch stays inductive and light in the phase state. They also hold the
 * taps and the Pi nodes at vss.
-Xdrain_in tj_in vss vss coil l=81.6p
-Xdrain_out tj_out vss vss coil l=81.6p
+Xdrain_in tj_in_Xdrain_in vss vss coil l=51.0p
+Xdrain_out tj_out_Xdrain_out vss vss coil l=51.0p
 
 * JUNCTION TRACES
 * Lengths from the floorplan.
-Xtrace_in_Xseries in in_Xseries vss wire length=8.4
-Xtrace_in_Xshunt_in in in_Xshunt_in vss wire length=31.6
-Xtrace_out_Xseries out out_Xseries vss wire length=8.4
-Xtrace_out_Xshunt_out out out_Xshunt_out vss wire length=31.6
-Xtrace_tj_in_Xshunt_in tj_in tj_in_Xshunt_in vss wire length=26.4
-Xtrace_tj_out_Xshunt_out tj_out tj_out_Xshunt_out vss wire length=26.4
+Xtrace_in_Xseries in in_Xseries vss wire length=15
+Xtrace_in_Xshunt_in in in_Xshunt_in vss wire length=20.8
+Xtrace_out_Xseries out out_Xseries vss wire length=14.4
+Xtrace_out_Xshunt_out out out_Xshunt_out vss wire length=21
+Xtrace_tj_in_Xshunt_in tj_in tj_in_Xshunt_in vss wire length=10.2
+Xtrace_tj_out_Xshunt_out tj_out tj_out_Xshunt_out vss wire length=16.6
+Xtrace_tj_in_Xdrain_in tj_in tj_in_Xdrain_in vss wire length=20.1
+Xtrace_tj_out_Xdrain_out tj_out tj_out_Xdrain_out vss wire length=20.2
 
 * LEADS AND STRAPS
 * Lengths from the floorplan.
-Xlead_in in bank_in vss wire length=9
-Xlead_out out bank_out vss wire length=9
-Xlead_tap_in tap_in tj_in vss wire length=16.2
-Xlead_tap_out tap_out tj_out vss wire length=16.2
-Xstrap1 gnd1 vss vss wire length={11.6*strap}
-Xstrap2 gnd2 vss vss wire length={11.6*strap}
+Xlead_in in bank_in vss wire length=14.8
+Xlead_out out bank_out vss wire length=20.9
+Xlead_tap_in tap_in tj_in vss wire length=11.1
+Xlead_tap_out tap_out tj_out vss wire length=14.7
+Xstrap1 gnd1 vss vss wire length={5*strap}
+Xstrap2 gnd2 vss vss wire length={5*strap}
 
 * EXTRACTION MARGIN
 Xload_in bank_in vss cparasitic c={bank_load*1e-15}

@@ -28,75 +28,69 @@ class FloorplanError(Exception):
 #              from its bank port)
 PLACEMENT = {
     "stage180": {
-        "origin": (90.0, -2.0),
-        "bank": (0.0, 0.0, 0),
+        "origin": (110.8, 0.0),
+        "bank": (0.00, -0.10, 0),
         "loops": {
-            "Xport_in":  (-77.5, -48.0, 48),
-            "Xport_out": (78.5, -48.0, 132, "swap"),
-            "Xlow":      (0.0, -55.5, 90),
-            "Xhigh1":    (-32.0, 48.0, -60),
-            "Xhigh2":    (32.0, 48.0, -120, "swap"),
+            "Xport_in":  (-74.4, -44.5, 48),
+            "Xport_out": (79.0, -53.5, 131, "swap"),
+            "Xlow":      (-1.1, -59.0, 87),
+            "Xhigh1":    (-27.2, 49.4, -67),
+            "Xhigh2":    (39.7, 47.7, -127, "swap"),
         },
-        "junctions": {"in": (-40.0, 2.0), "out": (40.0, 2.0)},
+        "junctions": {"in": (-40.2, 2.7), "out": (41.1, -0.6)},
     },
     "stage11": {
-        "origin": (270.0, 19.5),
-        "bank": (0.0, 12.03, 0, "mirror"),
+        "origin": (312.6, -0.6),
+        "bank": (0.00, -22.03, 0),
         "loops": {
-            "XLo1": (-46.5, 15.5, -57, "swap"),
-            "XLs1": (0.0, -51.0, 90),
-            "XLo2": (46.5, 15.5, -123, "swap"),
-            "XLd1": (-52.5, 93.5, -53, "swap"),
-            "XLd2": (52.5, 93.5, -127),
+            "XLs1": (0.0, 49.6, -90, "swap"),
+            "XLd1": (-44.4, -74.3, 43),
+            "XLd2": (44.3, -74.4, 126),
         },
-        "junctions": {"in": (-40.0, -19.5), "j1": (-8.0, -1.0), "j2": (8.0, -1.0), "out": (40.0, -19.5)},
+        "junctions": {"in": (-74.6, 0.0), "j1": (-7.9, 0.0), "j2": (7.9, 0.0), "out": (74.6, 0.0)},
     },
     "stage45": {
-        "origin": (490.5, 31.5),
-        "bank": (0.0, -11.53, 0),
+        "origin": (509.8, 27.1),
+        "bank": (0.00, -21.53, 0),
         "loops": {
-            "XLo1": (-50.0, -33.5, 66),
-            "XLs1": (-58.0, 65.5, -54, "swap"),
-            "XLs2": (58.0, 65.5, -126, "swap"),
-            "XLo2": (50.0, -33.5, 114),
-            "XLd1": (-80.5, -84.0, 26),
-            "XLd2": (0.0, -64.5, 84),
-            "XLd3": (80.5, -84.0, 154, "swap"),
+            "XLo1": (-90.3, 18.9, -35, "swap"),
+            "XLo2": (90.0, 18.0, -145, "swap"),
+            "XLs1": (-44.9, 83.0, -68, "swap"),
+            "XLs2": (45.8, 83.1, -112, "swap"),
+            "XLd1": (-74.9, -80.1, 33),
+            "XLd2": (-0.1, -98.4, 84),
+            "XLd3": (74.9, -80.9, 135),
         },
-        "junctions": {"in": (-43.0, -1.5), "j1": (-22.0, 1.5), "j2": (0.0, 7.5),
-                      "j3": (22.0, 1.5), "out": (43.0, -1.5)},
+        "junctions": {"in": (-55.5, -27.7), "out": (55.1, -28.5), "j1": (-36.9, 4.4), "j2": (0.2, 18.3), "j3": (37.0, 4.3)},
     },
     "stage22": {
-        "origin": (704.5, 56.5),
-        "bank": (0.0, -11.53, 0),
+        "origin": (729.7, 6.6),
+        "bank": (0.00, -21.53, 0),
         "loops": {
-            "XLo1": (-53.5, -22.0, 53),
-            "XLs1": (0.0, 52.0, -90, "swap"),
-            "XLo2": (53.5, -22.0, 127),
-            "XLd1": (-38.0, -89.0, 60),
-            "XLd2": (38.0, -89.0, 120, "swap"),
+            "XLo1": (-63.2, 39.0, -49, "swap"),
+            "XLo2": (69.6, 20.6, -134, "swap"),
+            "XLd1": (-54.9, -62.2, 26),
+            "XLd2": (24.2, -78.7, 101),
+            "XLs1": (8.4, 66.5, -92, "swap"),
         },
-        "junctions": {"in": (-39.5, 18.5), "j1": (-9.0, 1.0), "j2": (9.0, 1.0), "out": (39.5, 18.5)},
+        "junctions": {"in": (-31.2, -8.0), "out": (37.7, -26.5), "j1": (-16.8, 7.4), "j2": (24.4, 0.6)},
     },
     "stage90": {
-        "origin": (892.0, 40.0),
-        "bank": (0.0, 15.97, 0, "mirror"),
+        "origin": (865.2, -19.3),
+        "bank": (0.00, -25.98, 0),
         "loops": {
-            "Xseries":    (0.0, -42.0, 90),
-            "Xshunt_in":  (-69.0, -43.5, 45, "swap"),
-            "Xshunt_out": (69.0, -43.5, 135),
-            "Xdrain_in":  (-45.5, 38.0, -52, "swap"),
-            "Xdrain_out": (45.5, 38.0, -128),
+            "Xseries":    (-0.1, 40.3, -85, "swap"),
+            "Xshunt_in":  (-45.4, -41.2, 36),
+            "Xshunt_out": (52.3, -38.1, 144, "swap"),
+            "Xdrain_in":  (-15.7, -82.1, 71),
+            "Xdrain_out": (30.9, -83.8, 121, "swap"),
         },
-        "junctions": {"in": (-12.5, 0.0), "out": (12.5, 0.0), "tj_in": (-28.2, 8.5), "tj_out": (28.2, 8.5)},
+        "junctions": {"in": (-14.7, -0.6), "out": (20.6, 2.2), "tj_in": (-11.4, -34.6), "tj_out": (16.7, -38.2)},
     },
     "top": {
-        "rf_in": (0.0, 0.0),
-        "rf_out": (954.5, 40.0),
+        "rf_in": (20.6, 2.7),
+        "rf_out": (935.8, -17.1),
         "waypoints": {
-            "Xline2": [(363.88, 0.0), (393.62, 30.0)],
-            "Xline3": [(576.51, 30.0), (621.99, 75.0)],
-            "Xline4": [(794.25, 75.0), (829.25, 40.0)],
         },
     },
 }
@@ -111,7 +105,7 @@ RING_WIDTH_UM = 3.0
 STUB_PITCH_UM = 9.0  # 3 um stubs, 6 um apart
 KEEPOUT_UM = 10.0
 RING_GAP_UM = 10.0
-LINE_WIDTH_UM = 8.0
+LINE_WIDTH_UM = 17.4  # 50 ohm on TopMetal2 over the Metal1 plane, as circuits/line.sp
 TRACE_WIDTH_UM = 3.0
 PLANE_MARGIN_UM = 10.0
 TOLERANCE_UM = 1.0
@@ -326,6 +320,15 @@ def path_length(points):
     return sum(math.dist(a, b) for a, b in zip(points, points[1:]))
 
 
+def crossing(a, b, c, d):
+    """Whether segments ab and cd cross, touching ends left out."""
+    def side(p, q, r):
+        return (q[0] - p[0]) * (r[1] - p[1]) - (q[1] - p[1]) * (r[0] - p[0])
+    if min(math.dist(p, q) for p in (a, b) for q in (c, d)) < TOLERANCE_UM:
+        return False
+    return side(a, b, c) * side(a, b, d) < 0 and side(c, d, a) * side(c, d, b) < 0
+
+
 def strip_distance(point, a, b, width):
     """Distance from a point to a straight strip with square ends."""
     span = math.dist(a, b)
@@ -464,7 +467,8 @@ def route(stage, name, waypoints, disks):
     (a, b), written, strap = stage.netlist.wires[name]
     ends = [node for node in (a, b) if node != stage.netlist.ground]
     ports = [what[5:] for node in ends for what, _ in stage.things.get(node, []) if what.startswith("port ")]
-    kind = "strap" if len(ends) == 1 else "lead" if ports else "junction trace"
+    coil_ends = [node for node in ends if any(what.startswith("X") for what, _ in stage.things.get(node, []))]
+    kind = "strap" if len(ends) == 1 else "lead" if ports else "junction trace" if coil_ends else "arm"
     trace = Trace(stage.name, name, kind, (stage.end(a), stage.end(b)), stage.netlist.path, written, strap)
     if not ends or any(stage.position(node) is None for node in ends):
         return trace
@@ -567,6 +571,22 @@ def check(shifter, tolerance=TOLERANCE_UM):
             if apart < loop.keepout - 1e-6:
                 problems.append(f"{where}: {line.name} {apart:.1f} um from the centre, inside the keep-out of "
                                 f"{loop.keepout:.1f} um")
+
+    # CROSSINGS
+    # Leads, straps and traces share TopMetal1 and lines run on TopMetal2 over the same plane, so
+    # none may cross a line, another wire or the ring of a loop that it does not end on.
+    wires = [trace for trace in shifter.traces if trace.kind != "line" and trace.path]
+    for k, trace in enumerate(wires):
+        segments = list(zip(trace.path, trace.path[1:]))
+        others = [other for other in lines + wires[k + 1:] if other.stage in (trace.stage, "top")]
+        for other in others:
+            if any(crossing(a, b, c, d) for a, b in segments for c, d in zip(other.path, other.path[1:])):
+                problems.append(f"{trace.stage} {trace.name} crosses {other.name}")
+        for loop in loops:
+            own = any(loop.name in end for end in trace.ends) and loop.stage == trace.stage
+            apart = min(strip_distance(loop.centre, a, b, TRACE_WIDTH_UM) for a, b in segments)
+            if not own and abs(apart - loop.radius) < RING_WIDTH_UM / 2 or not own and apart < loop.radius:
+                problems.append(f"{trace.stage} {trace.name} runs over {loop.stage} {loop.name}")
     return problems
 
 
@@ -615,7 +635,7 @@ def draw(shifter, path):
     from PIL import Image
 
     metal = "#b8860b"
-    colours = {"line": metal, "lead": "#1f5fbf", "strap": "#2e8b57", "junction trace": "#c0392b"}
+    colours = {"line": metal, "lead": "#1f5fbf", "strap": "#2e8b57", "junction trace": "#c0392b", "arm": "#8e44ad"}
     x1, y1, x2, y2 = shifter.envelope
     figure, axes = plt.subplots(figsize=(16.0, max(2.5, 16.0 * (y2 - y1) / (x2 - x1) + 0.6)), dpi=100)
     axes.set(xlim=(x1, x2), ylim=(y1, y2), aspect="equal")

@@ -33,7 +33,7 @@ def chain_of(top):
         parameters = dict(word.split("=", 1) for word in words[1:] if "=" in word)
         cell = nodes.pop()
         if cell == "line":
-            elements[nodes[0]] = (nodes[1], ("line", int(parameters["length"])))
+            elements[nodes[0]] = (nodes[1], ("line", float(parameters["length"])))
         elif cell.startswith("stage"):
             gate = re.fullmatch(r"g(\d)", nodes[2])
             if not gate:
@@ -157,13 +157,13 @@ def run_benches(root, folder, header, netlist):
     for name in [element[1] for element in chain if element[0] == "stage"]:
         simulate(root / f"benches/{name}.sp", folder / name, header, netlist, ["reference.s2p", "phase.s2p"])
     lengths = sorted({element[1] for element in chain if element[0] == "line"})
-    simulate(root / "benches/line.sp", folder / "lines", header, netlist, [f"line_{length}.s2p" for length in lengths])
+    simulate(root / "benches/line.sp", folder / "lines", header, netlist, [f"line_{length:g}.s2p" for length in lengths])
     simulate(root / "benches/states.sp", folder / "chip", header, netlist, [f"state_{n}.s2p" for n in range(STATES)])
     return chain
 
 
 def read_results(folder, chain):
-    lines = {element[1]: read(folder / "lines" / f"line_{element[1]}.s2p") for element in chain if element[0] == "line"}
+    lines = {element[1]: read(folder / "lines" / f"line_{element[1]:g}.s2p") for element in chain if element[0] == "line"}
     stages = {element[1]: (read(folder / element[1] / "reference.s2p"), read(folder / element[1] / "phase.s2p"))
               for element in chain if element[0] == "stage"}
     transistors = [read(folder / "chip" / f"state_{n}.s2p") for n in range(STATES)]

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -66,7 +67,10 @@ def known_lines(loss_db_per_um=0.0):
 def test_chain_follows_the_top_level():
     stages = [element[1:] for element in CHAIN if element[0] == "stage"]
     assert stages == [("stage180", 4), ("stage11", 0), ("stage45", 2), ("stage22", 1), ("stage90", 3)]
-    assert [element[1] for element in CHAIN if element[0] == "line"] == [50, 100, 150, 150, 150, 50]
+    # Line k joins the stage before it to the stage after it, so the lengths come in the order of their names.
+    written = re.findall(r"^Xline(\d) \S+ \S+ vss line length=([0-9.]+)", (ROOT / "circuits" / "islaps.sp").read_text(), re.M)
+    assert [element[1] for element in CHAIN if element[0] == "line"] == [float(length) for _, length in sorted(written)]
+    assert len(written) == 6
 
 
 def test_broken_path_is_refused():
@@ -211,3 +215,10 @@ def test_printed_names_of_the_model():
     assert values["loss_difference_db"] == 0.0
     assert values["return_loss_in_difference_db"] == 0.0
     assert values["return_loss_out_difference_db"] == 0.0
+
+
+def test_line_bench_writes_every_line_of_the_top_level():
+    # The model reads line_LENGTH.s2p for each line of the top level, so the line bench must list them all.
+    deck = (ROOT / "benches" / "line.sp").read_text()
+    listed = next(line.split()[2:] for line in deck.splitlines() if line.startswith("foreach microns"))
+    assert {float(word) for word in listed} == set(LINE_LENGTHS)
