@@ -5,15 +5,13 @@ Xbank n1 n2 x1 x2 gnd_rf g g_n vss bank11
 XLs1 j1_XLs1 j2_XLs1 vss coil l=125.4p $ inner arms of both sections
 
 * DRAIN COILS
-* Each resonates its drain node (switch, XCx, wiring and its own ends) near 35 GHz, below the band,
-* as estimated from the extracted drain capacitance at 60 GHz.
-* Above that resonance the drain node stays capacitive with little spread over the band, and the
-* step comes out nearly flat. The coils also hold x1 and x2 at vss.
+* Each resonates its drain node (switch, XCx, wiring, lead and its own ends) near 40 GHz, below
+* the band, so the drain node stays capacitive across it. The coils also hold x1 and x2 at vss.
 XLd1 d1 vss vss coil l=161.3p
 XLd2 d2 vss vss coil l=161.3p
 
 * OUTER ARMS
-* Traces alone, whose inductance the outer arms need.
+* Each arm is its trace alone, 28 pH, too little for a loop of its own.
 Xarm_in in j1 vss wire length=66.7
 Xarm_out j2 out vss wire length=66.7
 

@@ -7,10 +7,9 @@ XLs1 j1_XLs1 j2_XLs1 vss coil l=156.5p $ inner arms of both sections
 XLo2 j2_XLo2 out_XLo2 vss coil l=103.1p $ mirror of XLo1
 
 * DRAIN COILS
-* Each resonates its drain node (switch, XCx, wiring and its own ends) near 45 GHz, below the band,
-* as estimated from the extracted drain capacitance at 60 GHz.
-* Above that resonance the drain node stays capacitive, and the step falls slowly with frequency
-* instead of steeply as with a resonance inside the band. The coils also hold x1 and x2 at vss.
+* Each resonates its drain node (switch, XCx, wiring, lead and its own ends) near 42 GHz, below
+* the band, so the drain node stays capacitive across it and the step falls slowly with frequency.
+* The coils also hold x1 and x2 at vss.
 XLd1 d1 vss vss coil l=139.8p
 XLd2 d2 vss vss coil l=139.8p
 

@@ -9,8 +9,8 @@ XLs2 j2_XLs2 j3_XLs2 vss coil l=168.2p $ mirror of XLs1
 XLo2 j3_XLo2 out_XLo2 vss coil l=100.5p $ mirror of XLo1
 
 * DRAIN COILS
-* Each resonates its drain node below the band, near 47 GHz at the outer nodes and 43 GHz at the
-* middle one with its longer lead. They also hold x1 to x3 at vss.
+* Each resonates its drain node, with its lead, below the band near 44 GHz. The middle coil is tuned
+* apart from the outer two, whose leads are longer. They also hold x1 to x3 at vss.
 XLd1 d1 vss vss coil l=119.2p
 XLd2 d2 vss vss coil l=114.2p
 XLd3 d3 vss vss coil l=119.2p

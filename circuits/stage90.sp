@@ -5,15 +5,15 @@ Xbank bank_in bank_out tap_in tap_out gnd1 gnd2 g g_n vss bank90
 Xseries in_Xseries out_Xseries vss coil l=77.4p $ with the Pi capacitors a 90 degree low-pass Pi in the phase state
 
 * SHUNT COILS
-* In the reference state each resonates its Pi node through the on shunt switch near 66 GHz, above
-* the band, so the bypass carries the signal.
+* In the reference state each resonates its Pi node through the on shunt switch near 61 GHz, at the
+* middle of the band, which matches that state while the bypass carries the signal.
 Xshunt_in in_Xshunt_in tj_in_Xshunt_in vss coil l=65.8p
 Xshunt_out out_Xshunt_out tj_out_Xshunt_out vss coil l=65.8p
 
 * DRAIN COILS
-* With the shunt coils each resonates the off shunt switch and the tap wiring near 83 GHz, above the
-* band, so that the shunt branch stays inductive and light in the phase state. They also hold the
-* taps and the Pi nodes at vss.
+* With the shunt coils each resonates the off shunt switch and the tap wiring above 85 GHz, well
+* above the band, so that the shunt branch stays inductive and light in the phase state. They also
+* hold the taps and the Pi nodes at vss.
 Xdrain_in tj_in_Xdrain_in vss vss coil l=51.0p
 Xdrain_out tj_out_Xdrain_out vss vss coil l=51.0p
 
