@@ -23,10 +23,8 @@ Bit order
 ---------
 
 The order is 180, 11.25, 45, 22.5, 90 degrees from rf_in to rf_out, joined by
-lumped 50 ohm lines. The lines are as long as the floorplan needs. In its
-demonstration placement they are 50 um at the ports, 100 um from stage180 to
-stage11 and 150 um between the others, all multiples of the 50 um that
-circuits/line.sp builds.
+lumped 50 ohm lines as long as the floorplan needs: 50 um at the ports and
+67 to 134 um between the stages.
 
 stage180 is now the worst matched stage (14.4 dB at 60 GHz at typical) with
 stage90 (14.5 dB), so the old reason for putting it at the input, that it was
@@ -56,69 +54,134 @@ Process Specification, section 2.13), so at 85 C a coil loses 22 percent more
 than at 27 C. Its radius comes from L = mu0 r (ln(8 r / a) - 2) with
 a = 1.34 um, found by fixed-point steps in the subcircuit, and half of the
 loop's capacitance to the substrate, 0.087 fF per um of length, sits at each
-end: 4.4 fF at each end of a 52 pH coil and 14 fF for 240 pH. ``coil_scale``
-multiplies the inductance and the resistance of every coil together.
+end: 8 fF at each end of a 100 pH coil. ``coil_scale`` multiplies the
+inductance and the resistance of every coil together. A coil's value is its
+loop and its two stubs out to the edge of its keep-out. The traces that join
+it to its junction are wires of their own.
 
-Leads and straps are ``wire`` instances on TopMetal1: 0.33 pH/um, Q = 15 at
-27 C with TC1RSTM1 (3700 ppm/K), and 0.049 fF/um at each end. Every length is
-taken from the floorplan (below). A line (circuits/line.sp) is a chain of
-50 um T sections of 8.25 pH, 6.65 fF and 8.25 pH. The subcircuit builds 50 to
-400 um in steps of 50 um, and any other length fails the simulation with a
-device whose model does not exist, so a line can't silently come out short.
+Wires and lines take their inductance and capacitance per micrometre from
+their cross-section over the Metal1 plane, by the closed-form microstrip
+formulas of Hammerstad and Jensen ("Accurate models for microstrip
+computer-aided design", 1980) with their correction for the strip's
+thickness. The heights are those of the SG13G2 Process Specification
+(section 2.16): TopMetal1 lies 4.97 um above the top of Metal1 and TopMetal2
+9.77 um, in oxide of er = 4.1. The formulas are written out in coil.sp as
+``.func`` lines, so the subcircuits compute their own values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Strip
+     - Cross-section
+     - L (pH/um)
+     - C (fF/um)
+     - Z0 (ohm)
+   * - ``wire``: leads, straps, junction traces, arms
+     - TopMetal1, 3 um wide and 2 um thick, embedded in oxide, so its
+       effective permittivity is er
+     - 0.418
+     - 0.109
+     - 62
+   * - ``line``: the 50 ohm lines
+     - TopMetal2, 17.4 um wide and 3 um thick, with oxide below and air above
+       (the 1.9 um of passivation is left out)
+     - 0.286
+     - 0.114
+     - 50
+
+The plane stays under every line and every wire, and is cut only under the
+loops and the banks. A wire has Q = 15 at 60 GHz and 27 C with TC1RSTM1
+(3700 ppm/K), and half its capacitance at each end. A line is a chain of equal
+T sections, each under 50 um, with Q = 15 and TC1RSTM2. The subcircuit builds
+any length from 10 to 400 um, and any other length fails the simulation with
+a device whose model does not exist, so a line can't silently come out short.
+The earlier wire model, 0.33 pH/um and 0.098 fF/um, named no cross-section,
+and the earlier floorplan cut the plane within 14 um of the axis, which made
+its 8 um line about 70 ohm instead of the 50 ohm that the model assumed.
 
 Stages
 ------
 
 Each stage is a bank (the leaf cell that is drawn, with the switches, their
-rppd gate resistors and the MIM capacitors) surrounded by coils. Every coil
-value below was tuned on the extracted banks at the five corners with the
-coil model above, with every coil 5 percent low and high, with 1 and 2 fF more
-on every bank port and with the straps 1.5 times as long.
+rppd gate resistors and the MIM capacitors) surrounded by coils, and every
+trace that joins them in the floorplan is a ``wire`` of the stage netlist.
+Every coil value below was tuned on the whole shifter, with the extracted
+banks and every trace of the floorplan, at the five corners, with every coil
+5 percent low and high, with 1 and 2 fF more on every bank port and with the
+straps 1.5 times as long.
 
 stage180
   The hybrid stage. Two branches run between the ports, each selected by a
   57.6 um series switch at each end. The phase state takes a low-pass Pi
   (25 fF MIM plus the switch junctions and the coil ends at each node,
-  128.5 pH series coil). The reference state takes a high-pass Pi (46 fF
-  series MIM, 93.9 and 99.0 pH shunt coils). A 129 and a 142 pH shunt coil
-  on the ports tune out the junctions and the idle branch. The two Pi
-  sections have opposite phase slopes, so the 180 degree step stays within
-  177.5 to 178.9 degrees over the band at typical. Both states hold the same
-  switch area on, so they lose alike.
+  140.8 pH series coil). The reference state takes a high-pass Pi (46 fF
+  series MIM, 90.9 and 105.8 pH shunt coils). A 101.3 and a 118.3 pH shunt
+  coil on the ports tune out the junctions and the idle branch. The two Pi
+  sections have opposite phase slopes, so the step stays within 181.2 to
+  182.8 degrees over the band at typical, and its level hardly moves with
+  the capacitor corner. We centred it near 182 degrees, so that state 16
+  lags state 15 at every corner. Both states hold the same switch area on,
+  so they lose alike.
 
 stage90
   A resonated low-pass Pi. In the phase state every switch is off and the Pi
-  is the 109.6 pH series coil with 18 fF MIMs, the bypass and shunt switch
+  is the 77.4 pH series coil with 42.5 fF MIMs, the bypass and shunt switch
   junctions, the extracted wiring and the coil ends. In the reference state a
-  32.5 um bypass switch shorts the series coil, and a 90 um shunt switch at
-  each end grounds the junction of a 109.4 pH shunt coil and an 81.6 pH drain
-  coil, so the shunt coil resonates the Pi node near 66 GHz, above the band,
-  and the bypass carries the signal. In the phase state the two coils in
-  series with the off shunt switch form a light inductive shunt whose tap
-  resonance sits near 83 GHz. The shunt switch is wide (7.2 ohm on) because
-  the reference-state resonator loses its Q through it. The reference state
-  rises through the band more slowly than the phase state, so the step
-  spreads from 79.8 to 106.7 degrees over the band at typical, outside the
-  84.4 to 97.5 degrees that 1.25 times a delay line allows (see the open
-  points).
+  37.5 um bypass switch (17 ohm on) shorts the series coil, and a 115 um
+  shunt switch (5.6 ohm on) at each end grounds the junction of a 65.8 pH
+  shunt coil and a 51.0 pH drain coil. The shunt coil, with its traces,
+  resonates the Pi node near 61 GHz in the middle of the band, which matches
+  the reference state while the bypass carries the signal. In the phase
+  state the two coils in series with the off shunt switch form a light
+  inductive shunt whose tap resonance lies above 85 GHz. The retune grew
+  the Pi capacitors from 18.4 to 42.5 fF and the shunt switches from 90 to
+  115 um. The step still spreads from 81.5 to 106.2 degrees over the band at
+  typical, outside the 84.4 to 97.5 degrees that 1.25 times a delay line
+  allows (see the open points).
 
 stage45, stage22, stage11
   Low-pass T sections in cascade: two for the 22.5 and 11.25 degree bits,
   three for the 45 degree bit. Each shunt node carries a fixed MIM and a
   switched MIM that reaches ground through a switch on in the phase state. A
-  coil from each switch drain to vss resonates the off drain node well below
-  the band (about 35 GHz for stage11, 45 GHz for stage22, 43 to 47 GHz for
-  stage45 at typical, estimated from the extracted drain capacitance at
-  60 GHz). Above that resonance the drain node is capacitive, so the
-  switched MIM is partly floated in the reference state. The floated part
-  grows slowly with frequency, and the steps fall gently through the band
-  (stage11 from 11.34 degrees at 57 GHz to 10.96 at 64 GHz at typical).
-  With the drain resonances inside the band, as in the previous design,
-  the same bit fell from 14.1 to 9.4 degrees.
+  coil from each switch drain to vss resonates the off drain node below the
+  band, so the switched MIM is partly floated in the reference state. The
+  floated part grows slowly with frequency, and the steps fall gently
+  through the band. stage11's outer arms need only 28 pH, which their 66.7 um
+  traces carry alone, so they have no loops.
 
-The resonance frequencies above are estimates from the capacitance of the
-extracted node at 60 GHz and the coil with its lead. No bench sweeps outside
-57 to 64 GHz.
+The resonances are those of the driving-point admittance of the node, with
+both ports in 50 ohm, from our nodal design model of the stages (a script
+outside the project that computes the extracted banks' Y-matrices from
+ngspice and the coils, wires and lines from the formulas of circuits/, and
+agrees with the states bench within 0.02 degree and 0.01 dB on commit
+a71631a). No bench sweeps outside 57 to 64 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Resonance
+     - typ (GHz)
+     - Over the five corners (GHz)
+   * - stage11 drain nodes
+     - 40.1
+     - 38.8 to 41.8
+   * - stage22 drain nodes
+     - 41.6 to 42.0
+     - 40.3 to 43.6
+   * - stage45 drain nodes
+     - 43.8 to 44.4
+     - 42.4 to 46.1
+   * - stage90 taps, phase state
+     - above 90
+     - 88.4 or above
+   * - stage90 Pi nodes, reference state (even mode)
+     - 60.9
+     - 58.4 to 64.2
+
+No drain resonance lies between 48 and 74 GHz at any corner. The
+reference-state resonance of stage90 is the one that matches that state, and
+it moves with the capacitor corner along with the Pi capacitance, which keeps
+the 90 degree step steady between corners.
 
 Driver and gate bias
 --------------------
@@ -131,11 +194,12 @@ gate, and an inv_1 at slow_cold added enough resistance to leave words moving
 after their 4 ns hold (see the design failures), so the driver uses inv_4.
 
 Only tunnelling current flows into the gates. The switch gate area held on is
-the same in both states of stage180 (15.0 um2), 27.6 um2 in the reference
+the same in both states of stage180 (15.0 um2), 34.8 um2 in the reference
 state of stage90, and 13.7, 10.4 and 7.8 um2 in the phase states of the 45,
 22.5 and 11.25 degree bits. The largest word is 7 (b2, b1 and b0 high), with
-74.5 um2 on, more than the 55 um2 of the plan, because the redrawn banks need
-wider switches. It draws 24.9 nW at typical against the limit of 50 nW.
+81.7 um2 on, more than the 55 um2 of the plan, because the banks need wider
+switches than it assumed. It draws 27.1 nW at typical against the limit of
+50 nW.
 
 Drawn core
 ----------
@@ -201,8 +265,8 @@ The switch bodies and resistor guard rings are tied to vss inside every bank.
      - 1039
      - in, out at the sides; a1, a2, gnd1, gnd2, vss at the bottom; b1, b2, g, g_n at the top
    * - bank90
-     - 24.2 x 32.0
-     - 773
+     - 27.8 x 30.5
+     - 848
      - in, out at the top; tap_in, tap_out at the sides; gnd1, gnd2, g, g_n, vss at the bottom
    * - bank45
      - 48.7 x 23.1
@@ -217,8 +281,8 @@ The switch bodies and resistor guard rings are tied to vss inside every bank.
      - 740
      - as bank45, with two nodes
 
-The banks take 4479 um2, as ``signoff run signoff/core.toml`` measures them
-at commit 96b724a. The sizes are the outlines that ``make floorplan`` reads from
+The banks take 4554 um2, as ``signoff run signoff/core.toml --only drc,lvs``
+measures them at commit ee51b0d, where DRC and LVS pass for all five. The sizes are the outlines that ``make floorplan`` reads from
 the GDS. RF ports are on TopMetal1 and ground returns on Metal5.
 doc/core.png is drawn from the built GDS by layout/picture.py.
 
@@ -243,7 +307,7 @@ ports on both), the banks carry:
    * - bank45
      - n1, n2, n3 2.94 each; x1 12.90, x2 12.99, x3 12.90
    * - bank90
-     - in 9.91, out 9.89; tap_in 20.89, tap_out 20.89
+     - in 11.38, out 11.37; tap_in 26.41, tap_out 26.41
    * - bank180
      - in 32.92, out 32.97; a1 17.27, a2 17.28; b1 16.95, b2 18.00
 
@@ -306,26 +370,31 @@ unless the table routes it. ``python -m islaps.floorplan --check``, part of
 - A coil terminal, bank port or junction point that no wire, stage pin or
   other placed thing joins.
 - Two rings closer than 10 um, or a keep-out over a bank outline or a line.
+- A lead, strap or trace that crosses a line or another wire, or runs over
+  the ring of a loop that it does not end on.
 - A strap whose length is not written as ``N*strap``, or another wire whose
   length is.
 
 A missing GDS, label or netlist stops the check with an error, which fails
-``make test`` as well.
+``make test`` as well. ``--table`` names each wire's kind: a lead touches a
+bank port, a strap runs to the plane, a junction trace ends on a coil
+terminal, and an arm (stage11's outer arms) joins two junctions with no coil
+between them.
 
 .. image:: floorplan.png
 
-The first table places the coils by hand near their junctions, with the coil
-values above, to show the table and the check at work. The stages were not
-retuned for it. Every trace that it needs is a ``wire`` of its stage netlist
-between nodes of its own (``Xtrace_j1_XLs1`` joins junction j1 to the
-terminal of XLs1), and the check passes. The shifter is 1051 x 291 um,
-0.306 mm2 with 10 um of ground plane beyond every keep-out, against 4479 um2
-of banks. The longest junction trace is 31.6 um, from the input of stage90 to
-its shunt coil, and the traces between the two 240 pH loops of stage45 and
-its middle junction are 20.1 um each. The longest lead is 50.9 um, from x1
-and x3 of stage45 to their drain coils. Neighbouring stages sit at different
-heights, so three lines take a jog. In stage90 the trace from each tap to
-its shunt coil crosses the line, which the check does not look at.
+We placed the loops of each stage around its bank with their terminals
+facing their junctions, the bank below the RF path and the series coils above
+it where the stage allows, and then slid the stages together along the path
+until their keep-outs touched. The stages sit at the heights that their ports
+give, so two lines take a jog. The shifter is 970 x 311 um, 0.302 mm2 with
+10 um of ground plane beyond every keep-out, against 4554 um2 of banks, and
+the longest junction trace is 31.0 um, from junction j3 of stage45 to its
+second inner coil. Both miss the plan's budget of 0.25 mm2 and 20 um. stage45
+sets both: its seven loops stand round one bank whose three shunt nodes are
+16.4 um apart, so its traces are 20 to 31 um long and its loops span 270 um
+from top to bottom. The lines are 50, 86.1, 67.1, 133.6, 83.1 and 50 um from
+rf_in to rf_out. These figures are from ``make floorplan`` at commit ee51b0d.
 
 Extraction margin
 ~~~~~~~~~~~~~~~~~
@@ -340,10 +409,11 @@ model may place it.
 Results
 -------
 
-All figures below come from ``signoff run signoff/islaps.toml`` in ``make
-test`` at commit 96b724a, on the extracted banks with the driver and the pin
-buffers as the kit's transistors. The states rows of ``signoff run
-signoff/core.toml`` in the same run are equal to these.
+The figures below come from ``signoff sim signoff/islaps.toml states``, run
+once at each corner at commit a71631a, on the extracted banks with the driver
+and the pin buffers as the kit's transistors. Each run simulates the nominal
+states and every variant that the project's rows ask for. The circuits are
+the same at commit ee51b0d, whose changes are comments.
 
 .. list-table::
    :header-rows: 1
@@ -357,188 +427,195 @@ signoff/core.toml`` in the same run are equal to these.
      - fast_cold_cap_low
    * - RMS phase error (deg)
      - 8
-     - 2.46
-     - 5.92
-     - 1.95
-     - 6.55
-     - 4.67
+     - 1.53
+     - 5.73
+     - 2.89
+     - 3.94
+     - 4.73
    * - 180 degree bit over the band (deg)
      - 174 to 186
-     - 176.6 to 178.6
-     - 176.1 to 177.8
-     - 176.9 to 179.8
-     - 177.2 to 179.9
-     - 176.0 to 178.3
+     - 181.6 to 182.5
+     - 181.1 to 182.9
+     - 180.8 to 182.3
+     - 181.9 to 182.3
+     - 180.9 to 183.0
    * - Worst-state loss (dB)
      - 24
-     - 15.19
-     - 17.74
-     - 15.75
-     - 13.23
-     - 11.75
+     - 15.13
+     - 17.56
+     - 15.38
+     - 13.00
+     - 11.78
    * - RMS gain error (dB)
      - 2.5
      - 1.54
-     - 1.69
-     - 2.16
-     - 1.65
-     - 1.20
+     - 1.68
+     - 2.02
+     - 1.51
+     - 1.23
    * - Input return loss (dB)
      - 8
-     - 13.2
-     - 12.7
-     - 10.0
-     - 12.1
-     - 9.5
+     - 13.5
+     - 13.7
+     - 9.8
+     - 10.4
+     - 10.1
    * - Output return loss (dB)
      - 8
-     - 12.1
-     - 11.3
-     - 12.4
-     - 12.1
-     - 8.8
-   * - Bit weight error, transient (%)
-     - 50
-     - 7.7
-     - 16.3
-     - 8.5
-     - 15.3
-     - 9.5
+     - 9.7
+     - 10.1
+     - 9.0
+     - 8.7
+     - 9.1
+   * - Least step between neighbouring states, 60 GHz (deg)
+     - above 0
+     - 7.94
+     - 7.99
+     - 7.48
+     - 7.83
+     - 6.13
    * - RMS phase error, straps 1.5 times (deg)
      - 8
-     - 1.75
-     - 6.40
-     - 2.19
-     - 5.50
-     - 3.53
+     - 1.82
+     - 5.28
+     - 2.97
+     - 4.50
+     - 4.99
    * - RMS phase error, 1 fF more on every bank port (deg)
      - 8
-     - 2.12
-     - 6.53
-     - 2.52
-     - 5.95
-     - 3.90
+     - 1.93
+     - 6.54
+     - 3.95
+     - 3.43
+     - 3.64
    * - RMS phase error, 2 fF more on every bank port (deg)
      - 8
-     - 2.38
-     - 7.20
-     - 3.40
-     - 5.64
-     - 3.23
-   * - RMS phase error, worst point of the band (deg)
-     - 10
-     - 11.56
-     - 8.87
-     - 13.74
-     - 17.26
-     - 11.18
+     - 2.85
+     - 7.41
+     - 5.00
+     - 3.32
+     - 2.64
    * - RMS phase error, every coil 5 percent low (deg)
      - 8
-     - 3.42
-     - 7.63
-     - 3.20
-     - 5.49
-     - 5.07
+     - 2.59
+     - 6.45
+     - 3.00
+     - 3.76
+     - 5.91
    * - RMS phase error, every coil 5 percent high (deg)
      - 8
-     - 4.62
-     - 4.74
-     - 5.06
-     - 9.56
-     - 6.12
+     - 3.08
+     - 5.55
+     - 4.23
+     - 5.77
+     - 4.54
    * - Least return loss, every coil 5 percent low (dB)
      - 8
-     - 10.6
-     - 10.1
-     - 12.1
-     - 10.8
-     - 7.8
+     - 9.3
+     - 9.8
+     - 8.6
+     - 8.3
+     - 8.2
    * - Least return loss, every coil 5 percent high (dB)
      - 8
-     - 11.3
-     - 11.1
-     - 7.6
+     - 9.7
+     - 10.3
      - 8.2
-     - 10.0
+     - 9.0
+     - 9.7
+   * - RMS phase error, worst point of the band (deg)
+     - 10
+     - 9.82
+     - 8.42
+     - 11.39
+     - 13.88
+     - 8.98
+   * - Least step between neighbouring states over the band (deg)
+     - above 0, stretch
+     - -2.80
+     - -0.18
+     - +0.21
+     - -6.29
+     - -7.44
 
-Every locked row is met at every corner, and so are the long-strap, 1 fF and
-2 fF rows. The band row is met only at slow_hot. It is worst at 64 GHz, where
-stage90 steps 106.7 degrees at typical and the small bits step low. With
-every coil 5 percent high the RMS phase error at fast_cold is 9.56 degrees,
-and the return loss with the coil tolerance falls to 7.6 to 8.0 dB at three
-points. These stay in signoff/pending with their figures. The ten fixed-seed
-mismatch samples at typical give 2.38 to 2.57 degrees RMS phase error. The
-static driver power is 24.9 nW at typical, largest in word 7. The slowest word
-settles within 1 degree of its small-signal lag in 2.15 ns at typical and 3.02 ns at slow_hot, inside the 4 ns
-that each word is held, and no word is still moving at the end of its hold
-at any corner. The stretch rows on the RMS phase error are missed (6.55
-degrees at fast_cold against 5 at 60 GHz, 11.56 at typical against 6 over
-the band), and the worst loss meets its stretch row of 18 dB with 0.26 dB to
-spare at slow_hot.
+Every locked row is met at every corner, and so are the project's rows on the
+straps, the 1 and 2 fF loads, the coil tolerance and monotonic states at
+60 GHz. The band row misses at slow_cold and fast_cold. It is worst at
+64 GHz, where stage90 steps 106 degrees and stage45 40.5 at typical. Over the
+band, state 24 lags state 23 less at 57 GHz at typ, slow_hot and
+fast_cold_cap_low, and state 16 lags state 15 less at 64 GHz at fast_cold.
+The stretch rows on the RMS phase error are missed (5.73 degrees at slow_hot
+against 5 at 60 GHz, 9.82 at typical against 6 over the band), and the worst
+loss meets its stretch row of 18 dB with 0.44 dB to spare at slow_hot. The
+180 degree bit stays within 0.9 degree over the band at typ and 0.5 at
+fast_cold, against the aim of 1 degree, but spreads 1.5 to 2.1 degrees at the
+other corners.
+
+The ten fixed-seed mismatch samples at typical give 1.49 to 1.56 degrees RMS
+phase error (``signoff sim`` of the states bench at typ with its samples, at
+commit a71631a). The static driver power is 27.1 nW at typical, largest in
+word 7, from the power bench at the same commit. The switching bench at typ
+gives a bit weight error of 10.6 percent, every gate within 30 mV of its
+final value 3.03 ns after the pin edge, and no word still moving at the end
+of its hold.
 
 Stages alone
 ~~~~~~~~~~~~
 
 ``make stages`` runs each stage between 50 ohm ports at typical, in both
-states, on the extracted banks. The figures are from ``signoff sim`` of each
-stage bench at commit 96b724a, and the last column is from the same benches
-with ``--at bank_load=1``. The aim is the step that 1.25 times a delay line's
-slope allows over the band.
+states, on the extracted banks with every trace of the floorplan. The figures
+are from ``signoff sim`` of each stage bench at commit a71631a, and the last
+column is from the same benches with ``--at bank_load=1``. The aim is the step
+that 1.25 times a delay line's slope allows over the band.
 
 .. list-table::
    :header-rows: 1
 
    * - Stage
-     - Step at 60 GHz (deg)
-     - Step at 57 / 64 GHz (deg)
+     - Step at 57 / 60 / 64 GHz (deg)
      - Aim over the band (deg)
      - Loss, reference / phase (dB)
      - Match at 60 GHz / over the band (dB)
      - Step moved by 1 fF on every bank port (deg)
    * - stage180
-     - 177.54
-     - 178.67 / 178.86
+     - 182.76 / 181.68 / 181.21
      - 174 to 186 (the bit row)
-     - 3.18 / 3.42
-     - 14.4 / 12.6
-     - -0.15
+     - 3.42 / 3.22
+     - 13.5 / 12.8
+     - -0.04
    * - stage90
-     - 89.38
-     - 79.81 / 106.72
+     - 81.49 / 89.80 / 106.21
      - 84.4 to 97.5
-     - 3.54 / 1.63
-     - 14.5 / 11.9
-     - +1.22
+     - 3.64 / 1.84
+     - 14.5 / 12.7
+     - +0.81
    * - stage45
-     - 47.53
-     - 51.22 / 44.61
+     - 47.36 / 43.42 / 40.49
      - 42.2 to 48.8
-     - 2.13 / 4.21
-     - 18.2 / 13.4
-     - -1.04
+     - 2.10 / 3.93
+     - 18.4 / 16.5
+     - -1.18
    * - stage22
-     - 22.55
-     - 24.38 / 21.10
+     - 22.55 / 21.07 / 19.97
      - 21.1 to 24.4
-     - 1.10 / 1.78
-     - 19.0 / 16.3
-     - -0.69
+     - 1.16 / 2.09
+     - 18.4 / 18.0
+     - -0.64
    * - stage11
-     - 11.13
-     - 11.34 / 10.96
+     - 12.59 / 11.91 / 11.33
      - 10.5 to 12.2
-     - 0.84 / 1.59
-     - 16.7 / 16.4
-     - -0.32
+     - 0.67 / 1.31
+     - 20.8 / 19.7
+     - -0.36
 
-stage11 and stage22 hold their aims, stage22 with no margin at either edge.
-stage45 is 2.4 degrees above its aim at 57 GHz, and stage90 rises 2.6 times
-as fast as a delay line. Both stay in signoff/pending. The small bits now move
-by 0.3 to 1.0 degree for 1 fF on every bank port, against 1.3 to 3.3 before,
-because their drain resonances sit well below the band. Summed as if they did
-not interact, these steps give 1.85 degrees RMS phase error and 1.50 dB RMS
-gain error over the 32 states (``python -m islaps.isolated``). The cascade
-gives 2.46 degrees and 1.54 dB at typical.
+The small bits fall gently with frequency, and every bit moves by less than
+the 2 degrees per fF of the plan. stage45 and stage22 are set a little low at
+60 GHz and stage11 a little high, where the cascade's RMS error over the
+corners is least, so stage45 and stage22 fall below their aims at 64 GHz and
+stage11 rises above its aim at 57 GHz. stage90 rises 2.3 times as fast as a
+delay line. Summed as if they did not interact, these steps give 1.49 degrees
+RMS phase error over the 32 states (the model bench's isolated figure at
+typ), and the cascade gives 1.53.
 
 Cascade model
 ~~~~~~~~~~~~~
@@ -577,42 +654,42 @@ stage shows in the model's figures as well as in the states rows.
      - Interaction (deg)
      - Match of stage180 / stage90 (dB)
    * - typ
-     - 0.008
-     - 2.46
-     - 15.19
-     - +0.62
-     - 14.4 / 14.5
+     - 0.005
+     - 1.53
+     - 15.13
+     - +0.04
+     - 13.5 / 14.5
    * - slow_hot
-     - 0.009
-     - 5.91
-     - 17.74
-     - -1.37
-     - 13.1 / 13.6
+     - 0.006
+     - 5.73
+     - 17.56
+     - -1.24
+     - 12.9 / 13.8
    * - slow_cold
-     - 0.007
-     - 1.95
-     - 15.75
-     - +0.22
-     - 15.3 / 16.7
+     - 0.005
+     - 2.89
+     - 15.38
+     - +0.04
+     - 13.9 / 14.9
    * - fast_cold
-     - 0.007
-     - 6.55
-     - 13.23
-     - +0.23
-     - 15.6 / 15.7
+     - 0.004
+     - 3.95
+     - 13.00
+     - +0.22
+     - 12.9 / 15.1
    * - fast_cold_cap_low
-     - 0.008
-     - 4.68
-     - 11.75
-     - +1.70
-     - 13.2 / 11.9
+     - 0.005
+     - 4.74
+     - 11.78
+     - +2.48
+     - 13.0 / 13.2
 
-All figures are from the model bench in ``signoff run signoff/islaps.toml`` at
-commit 96b724a. The model's worst loss and return losses differ from the
-transistors' by 0.003 dB or less at every corner. The interaction reaches
-1.7 degrees at fast_cold_cap_low, where stage90 matches only 11.9 dB, about
-twice the 0.7 degree share of the plan, so it stays listed with the stage
-match in signoff/pending.
+All figures are from the model bench, run once at each corner with
+``signoff sim`` at commit a71631a. The model's worst loss and return losses
+differ from the transistors' by 0.003 dB or less at typ. The interaction
+reaches 2.5 degrees at fast_cold_cap_low, where stage90 matches only 13.2 dB,
+more than three times the 0.7 degree share of the plan, so it stays listed with
+the stage match in signoff/pending.
 
 Noise figure is taken from the model as equal to the loss, since the RF path
 is passive. The datasheet lists it for every state.
@@ -626,57 +703,50 @@ P1dB bench steps a tone through -10, 8, 9.5 and 11 dBm, each step a transient
 of its own from the operating point, and the reduction fits the fundamental of
 the source and of rf_out over the last 12 whole periods of each step. The 1 dB
 point is interpolated between the two steps around it. The figures below are
-from ``make p1db`` at every corner at commit c86f711, and from the same bench
-with ``--at word=8`` at that commit.
+from ``make p1db`` at every corner on the circuits of commit ee51b0d.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Figure, word 0
      - typ
      - slow_hot
      - slow_cold
      - fast_cold
      - fast_cold_cap_low
-   * - Input P1dB, word 0 (dBm)
-     - 9.67
-     - 8.81
-     - 10.38
-     - 10.02
-     - 9.64
-   * - Input P1dB, word 8 (dBm)
-     - 9.62
-     - 8.96
-     - 10.29
-     - 9.83
-     - 9.84
-   * - Small-signal gain, word 0 (dB)
-     - -11.20
-     - -14.17
-     - -10.23
-     - -8.85
-     - -9.26
-   * - Least off-switch voltage at 11 dBm, word 0 (V)
-     - -0.94
-     - -0.88
+   * - Input P1dB (dBm)
+     - 9.65
+     - 9.03
+     - 10.30
+     - 9.78
+     - 9.61
+   * - Small-signal gain (dB)
+     - -11.27
+     - -14.07
+     - -10.33
+     - -9.09
+     - -9.21
+   * - Least off-switch voltage at 11 dBm (V)
+     - -0.93
+     - -0.87
+     - -0.98
      - -0.99
      - -0.99
-     - -1.00
-   * - Lowest mean of an off-switch node at 11 dBm, word 0 (V)
-     - -0.18
-     - -0.16
-     - -0.15
-     - -0.15
-     - -0.20
+   * - Lowest mean of an off-switch node at 11 dBm (V)
+     - -0.08
+     - -0.09
+     - -0.05
+     - -0.08
+     - -0.12
 
 The least off-switch voltage is the swing of stage180's input node, and the
 lowest mean is on one of stage180's low-pass nodes, pumped negative through
-its 10 kohm bias resistor. The worst word depends on the corner. Word 8, whose
-stage90 switches are off as well, compresses first at typ, slow_cold and
-fast_cold, and word 0 at slow_hot and fast_cold_cap_low. The bench runs word
-0, the worst at slow_hot, where the row is held. In a first run of the same
-steps at typ, words 16 and 31 compressed at 10.6 dBm. Only slow_cold meets
-10 dBm in both words.
+its 10 kohm bias resistor. Only slow_cold meets 10 dBm. On the previous
+coils (commit c86f711) word 8, whose stage90 switches are off as well,
+compressed up to 0.19 dB earlier than word 0 at typ, slow_cold and
+fast_cold, and word 0 was worst at slow_hot, where the row is held. We have
+not run word 8 on the present design. The row p1db (at least 10 dBm at
+slow_hot) stays in signoff/pending.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -695,18 +765,18 @@ caught when that row fails.
      - every shunt switch drawn with one finger fewer than its schematic
      - LVS in signoff/core.toml
    * - stage45_coil
-     - the middle drain coil of stage45 entered as 11.70 pH for 117.0 pH
-     - row model_rms_phase_error (17.3 to 22.7 degrees)
+     - the middle drain coil of stage45 entered as 11.42 pH for 114.2 pH
+     - row model_rms_phase_error
    * - stage180_coil
-     - the first high-pass shunt coil of stage180 entered as 9.39 pH for
-       93.9 pH
-     - row bit180_high (199.0 to 217.8 degrees)
+     - the first high-pass shunt coil of stage180 entered as 9.09 pH for
+       90.9 pH
+     - row bit180_high
    * - driver_swap
      - the two inverters of bit 3 wired so that g3 and g3_n swap
-     - row rms_phase_error (127.1 to 127.8 degrees)
+     - row rms_phase_error
 
-The figures are the range over the five corners in ``signoff run`` at commit
-96b724a, where every fault was caught.
+``signoff run`` in ``make test`` prints the figure of each fault's row at
+every corner.
 
 Slips in the reduction
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -714,46 +784,39 @@ Slips in the reduction
 ``make slips`` applies each patch in tests/slips/ to a copy of the project and
 runs the tests there. Each patch is a deliberate slip: return_loss_out taken
 from S11, the cascade applied from rf_out, the bit map of the isolated
-prediction swapped, the sign of the loss step flipped and the check of row
-length dropped. In ``make test`` at commit 96b724a every slip was caught by at
-least one test. We know of no slip in that list that the tests miss. The
-slip of the P1dB reduction, the available power taken twice too high, came
-later, and ``tests/slips/run.sh`` at commit fc4b613 caught all six.
-
-One more slip, junction_trace, drops the trace from the middle junction of
-stage45 to XLs1 and joins the coil to the junction directly.
-test_project_floorplan_matches_its_netlists runs the floorplan check on
-circuits/ and the built GDS, which ``make slips`` copies with the project, and
-catches it. A missing build/layout fails the copy.
+prediction swapped, the sign of the loss step flipped, the check of row
+length dropped, the available power of the P1dB reduction taken twice too
+high, the least step between states left unwrapped, the sign of the gate
+error in the switching reduction flipped, and one junction trace of stage45
+dropped from its netlist. The last is caught by
+test_project_floorplan_matches_its_netlists, which runs the floorplan check on
+circuits/ and the built GDS that ``make slips`` copies with the project. In ``tests/slips/run.sh`` on the
+patches of commit 03153a0, every one of the nine slips was caught. We know of no slip in that list that the tests
+miss.
 
 Crossings
 ~~~~~~~~~
 
 The crossings of the specification's ranges that the locked corners don't
-hold (``make crossings``) were last run at commit f68393c, on the previous
+hold (``make crossings``) were last run at commit f68393c, on a previous
 design, and every row was met there. They have not been run on the present
 design, so no figure is given for it.
 
 Open points
 ~~~~~~~~~~~
 
-- The band row (10 degrees at every corner) is met only at slow_hot, and the
-  worst point is 17.26 degrees at fast_cold. stage90 rises 2.6 times as fast
-  as a delay line, and stage45 sits 2.4 degrees above its aim at 57 GHz.
-  Three attempts are recorded in the design failures.
-- With every coil 5 percent high the RMS phase error at fast_cold is 9.56
-  degrees, and the return loss with the coil tolerance falls to 7.59 dB at
-  slow_cold (5 percent high) and 7.81 dB at fast_cold_cap_low (5 percent
-  low).
-- stage180 and stage90 match 14.4 and 14.5 dB at 60 GHz at typical, short of
-  the -20 dB stage target of the plan, and the interaction reaches 1.7
+- The band row (10 degrees at every corner) misses at slow_cold (11.39
+  degrees) and fast_cold (13.88). stage90 rises 2.3 times as fast as a delay
+  line, and stage45 falls below its aim at 64 GHz. Four attempts are recorded
+  in the design failures.
+- stage180 and stage90 match 13.5 and 14.5 dB at 60 GHz at typical, short of
+  the -20 dB stage target of the plan, and the interaction reaches 2.5
   degrees at fast_cold_cap_low.
-- The junction traces of the demonstration placement are in the stage
-  netlists, but the coils have not been retuned with them, and the figures
-  above come from netlists without them.
-- The worst loss, 17.74 dB at slow_hot, meets its stretch row of 18 dB with
-  0.26 dB to spare, against 12.4 dB for the previous design. We have not
-  split the rise between its causes. In the review, the coils' temperature
-  term alone took the previous design from 12.4 to 13.8 dB.
-- Input P1dB is under 10 dBm at slow_hot (8.81 dBm), typ and
-  fast_cold_cap_low, and at fast_cold in word 8 (see Linearity).
+- The 180 degree bit spreads 1.5 to 2.1 degrees over the band at slow_cold,
+  slow_hot and fast_cold_cap_low, against the aim of 1 degree.
+- Input P1dB is under 10 dBm at every corner but slow_cold (9.03 dBm at
+  slow_hot), set by stage180's input-side off switch.
+- The floorplan is 0.302 mm2 against 0.25, and its longest junction trace is
+  31.0 um against 20, both set by stage45.
+- The worst loss, 17.56 dB at slow_hot, meets its stretch row of 18 dB with
+  0.44 dB to spare.

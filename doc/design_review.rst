@@ -285,3 +285,139 @@ the copies were thrown away. The review asked whether the steps hold across
      - Row model_agreement_tight at typical; the model bench prints
        transistor_worst_loss_db and the two transistor return losses with
        their differences.
+
+Review of the flat-steps landing
+--------------------------------
+
+The landing of the flat-steps rework was run on a clean clone and read as
+netlists, floorplan and code, and its cases were run on copies of the project
+changed as each case states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The stage netlists left out the traces that join coil terminals at the
+       floorplan's junctions, 30 of them and about 1 mm in all. Added as
+       wires, they gave 20.1 degrees RMS at typical, 26.5 at fast_cold and
+       13.5 at slow_hot, 36.7 to 41.0 degrees over the band and 3.7 to
+       6.6 dB output return loss. stage45's outer arm sat behind 127 um of
+       trace.
+     - Serious
+     - Every trace of the floorplan is a wire of its stage netlist between
+       nodes of its own. The loops are placed by hand from a table at their
+       junctions, a coil's value is its loop and stubs with its traces apart,
+       stage11's outer arms are their traces alone, and every stage was
+       retuned on the whole.
+     - ``python -m islaps.floorplan --check`` in ``make test``, which fails on
+       a trace that a netlist lacks or holds more than 1 um off; the slip
+       junction_trace in ``make slips``; every row of both configurations on
+       the full netlists.
+   * - L2
+     - stage90's resonances sat next to the band. Its 55 um tap trace in
+       series with the 82 pH drain coil moved the step from 89.4 to 113.2
+       degrees at typical, and its reference state resonated at 66 GHz, so
+       the step spread 79.8 to 106.7 degrees.
+     - Serious
+     - The tap resonance lies above 85 GHz at every corner and the
+       reference-state resonance at 60.9 GHz at typical, with larger Pi
+       capacitors and shunt switches. The step still spreads 81.5 to
+       106.2 degrees, which stays open with its attempts.
+     - The stages table and the resonance table of the design notes; the
+       band row and stage90_band in signoff/pending.
+   * - L3
+     - The states were not monotonic: state 16 lagged state 15 by 3.1
+       degrees less at 60 GHz at fast_cold, and over the band the least step
+       was -6.2 degrees at typical and -14.0 at fast_cold.
+     - Serious
+     - The 180 degree bit is centred near 182 degrees and held nearly flat,
+       and the plain bits were retuned so that the least step at 60 GHz is
+       6.1 degrees or more at every corner.
+     - Row monotonic_states (every corner) and the stretch row
+       monotonic_states_band, printed by the states bench with the pair and
+       the frequency.
+   * - L4
+     - CI took 145 CPU-minutes, of which the switching bench took 19.5 a
+       corner, so a machine of 2 cores could not finish within two hours
+       once the register was added.
+     - Serious
+     - The switching bench turns its tone on only at the end of each hold
+       and takes settling from the gate nodes (2.2 CPU-minutes a corner at
+       typ), the states bench sets each word on the pin sources, and .ci/run
+       prints its user and system time.
+     - The CPU time that .ci/run prints, against 120 minutes.
+   * - L5
+     - Linearity had never been measured. Input P1dB at 60 GHz was +9.6 dBm
+       at typical and +8.9 at slow_hot in word 0, set by stage180's
+       input-side off switch.
+     - Serious
+     - A P1dB bench on word 0 with a row of at least 10 dBm at slow_hot,
+       open until met, and ``make p1db`` for any corner.
+     - Row p1db in every CI run; the five corners in the design notes.
+
+Minor: ``make typ`` on a clean clone stopped at ``signoff sim``'s exit status
+and never printed its tables (it now simulates only the nominal states and
+prints whenever all 32 files were written, and CI runs it first); the
+floorplan module was a placer of 1356 lines (it now reads a table, in about
+730 lines); the wire model named no cross-section (wires and lines now take
+Hammerstad and Jensen's formulas in coil.sp).
+
+Review of the plan for the floorplanned shifter
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With delay-like plain bits state 15 lags 178.8 degrees at 64 GHz, so a
+       180 degree bit tilted down by 6 to 8 degrees across the band falls
+       below it, and at a high-capacitor corner state 15 reaches about 190
+       degrees against the 186 of the bit's row.
+     - Serious
+     - No tilt: the 180 degree bit stays within 0.5 to 2.1 degrees over the
+       band at the five corners, at 180.8 to 183.0 degrees.
+     - Rows bit180_low and bit180_high, monotonic_states at every corner,
+       and the stretch row monotonic_states_band.
+   * - F2
+     - Each branch of the hybrid stage depends on w^2 L C alone, so a fall of
+       6 degrees across the band moves the bit by about 2.6 degrees at each
+       capacitor corner, against the 0.5 of the capacitor budget.
+     - Serious
+     - The hybrid stage is held nearly flat and its level stays within 2.2
+       degrees over the five corners.
+     - Rows bit180_low and bit180_high at five corners; bit180_flat in
+       signoff/pending where the spread passes 1 degree.
+   * - F3
+     - A window of 48 to 74 GHz for every resonance forbade stage90's
+       matched reference state, whose shunt coils must resonate the Pi
+       capacitors between about 57 and 63 GHz.
+     - Serious
+     - The window holds for drain resonances only, and stage90's
+       reference-state resonance is centred near 60.9 GHz.
+     - The resonance table of the design notes; stage_match and
+       stage90_band in signoff/pending.
+   * - F5
+     - Windows of 1 ns and a final word of 4.5 ns cost 7 CPU-minutes a corner,
+       a frame at a 0.5 ps step hours, and P1dB at five corners 18 more, so
+       CI could not close within 120 CPU-minutes.
+     - Serious
+     - Tone windows of 0.4 ns with no step limit between them, words set on
+       the pin sources, and P1dB at slow_hot in CI and at the other corners
+       by ``make p1db``.
+     - The CPU time that .ci/run prints.
+
+Minor: the floorplan cut the Metal1 plane within 14 um of the axis, so its
+8 um line was about 70 ohm against the 50 ohm model; the plane now stays under
+every line and wire and the line is 17.4 um wide.

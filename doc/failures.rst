@@ -332,3 +332,66 @@ Words still moving at the slow corners
   inv_4, and the slowest word at slow_cold settles in 2.9 ns (0.63 degree
   from its small-signal lag at the end of its hold). The static power at
   typical rose from 23.2 to 24.9 nW.
+
+The shifter as floorplanned
+---------------------------
+
+The aims of this rework were every trace of the floorplan in the stage
+netlists, loops placed by hand near their junctions, no drain resonance
+between 48 and 74 GHz, stage90's reference-state resonance near 60.4 GHz
+with its step in 84.4 to 97.5 degrees, and monotonic states. We tuned on our
+nodal design model of the stages, which reads the stage netlists and agrees
+with the states bench within 0.02 degree, and checked each result with
+``signoff sim``.
+
+The landed coils with every trace
+  With the junction traces of the first hand placement in the netlists and
+  the wires taken from their cross-section, the landed coils gave 5.81
+  degrees RMS at typical (states bench) and 12.0 at fast_cold (our model),
+  and 17.9 to 22.3 degrees at the worst point of the band. A trace of 20 um
+  is 8 pH in series with its coil and 2 fF at the junction, and the old wire
+  model (0.33 pH/um) was 21 percent below its TopMetal1 cross-section. Every coil was retuned on
+  the whole.
+
+Wires and line without a cross-section
+  The wire model named no metal, width or height, and the floorplan cut the
+  Metal1 plane within 14 um of the axis, so its 8 um TopMetal2 line was about
+  70 ohm while circuits/line.sp modelled 50. The plane now stays under every
+  line and wire, the line is drawn 17.4 um wide for 50 ohm, and both take
+  their values from Hammerstad and Jensen's formulas in coil.sp.
+
+Outer arms of stage11
+  In the retune, stage11's outer coils fell to the lower bound of the search
+  (8 pH), because the traces from the line to the coil and from the coil to
+  the junction already carried most of the arm. Each arm is now its trace
+  alone, 66.7 um and 28 pH, and stage11 has three loops instead of five.
+
+A tap resonance inside the window
+  The first retune put stage90's tap resonance at 73 GHz at slow_hot, inside
+  the 48 to 74 GHz window, while it sat near 88 GHz at typical. The search
+  then held the tap susceptance inductive at 76 GHz and every small-bit
+  drain node capacitive at 46 GHz, at every corner, and the tap resonance
+  moved above 85 GHz.
+
+Loops that grew into each other
+  Placing the loops for one set of coils and retuning afterwards grew some
+  of them by up to 15 percent, and the floorplan check found rings 6 um
+  apart and keep-outs over the lines. The loops were pushed apart and the
+  stages slid apart, and the floorplan grew from 0.295 to 0.302 mm2.
+
+Attempt 4 on the band: stage90 centred
+  stage90's reference-state resonance was centred at 60.9 GHz (66 before),
+  its Pi capacitors grew from 18.4 to 42.5 fF and its shunt switches from 90
+  to 115 um, and every coil was retuned with its traces. A search on the
+  model over the Pi capacitor, both switch widths and the three coils, with
+  the tap resonance above 74 GHz and the stage match at 19 dB, found no point
+  under about 22 degrees of spread: the phase state rises 5.4 degrees per GHz
+  because the light inductive shunt branch still takes part of the Pi's
+  capacitance. The step spreads 81.5 to 106.2 degrees at typical (79.8 to
+  106.7 before), and the band row misses at slow_cold (11.39 degrees) and
+  fast_cold (13.88). The rows stay in signoff/pending.
+
+Lines read as whole numbers
+  The model read each line's length with int(), and its tests held the lines
+  at their old lengths. Lines now take any length, so both read the top
+  level, and a test holds the line bench to the lengths of the top level.

@@ -18,72 +18,69 @@ b4 b3 b2 b1 b0 ---------------------- driver (kit inverters) -------------------
 
 ## Results
 
-The five switch banks are drawn and extracted. Every figure below is
-simulated on the extracted banks, with the driver and pin buffers as the kit's
-transistors, by `signoff run` on signoff/islaps.toml and signoff/core.toml in
-`make test` at commit 96b724a, or predicted by the cascade model of the same
-run. Each is the worst of the five corners typ, slow_hot, slow_cold, fast_cold
-and fast_cold_cap_low, unless a row names one corner. The banks pass DRC and
-LVS. signoff/core.toml ends in SIGNOFF PASS and signoff/islaps.toml in SIGNOFF
-OPEN, because the project's own rows on the band and the coil tolerance and
-the rows of the state register, which is not built yet, are listed in
+The five switch banks are drawn and extracted, and every trace of the
+floorplan is in the stage netlists. Every figure below is simulated on the
+extracted banks, with the driver and pin buffers as the kit's transistors, by
+`signoff sim` of one bench at one corner at a time at commit a71631a, or
+predicted by the cascade model in the same way. Each is the worst of the five
+corners typ, slow_hot, slow_cold, fast_cold and fast_cold_cap_low, unless a
+row names one corner. The banks pass DRC and LVS. In CI, signoff/islaps.toml
+ends in SIGNOFF OPEN, because the project's own rows on the band and on P1dB
+and the rows of the state register, which is not built yet, are listed in
 signoff/pending.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| RMS phase error over 32 states, 60 GHz | at most 8 deg | 6.55 deg (2.46 at typ) | fast_cold | extracted |
-| RMS phase error, 10 mismatch samples | at most 8 deg | 2.57 deg | typ | extracted |
-| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 176.0 to 179.9 deg | fast_cold_cap_low, fast_cold | extracted |
-| Worst-state insertion loss, 60 GHz | at most 24 dB | 17.7 dB (15.2 at typ) | slow_hot | extracted |
-| RMS gain error, 60 GHz | at most 2.5 dB | 2.16 dB | slow_cold | extracted |
-| Input return loss, 57 to 64 GHz | at least 8 dB | 9.5 dB | fast_cold_cap_low | extracted |
-| Output return loss, 57 to 64 GHz | at least 8 dB | 8.8 dB | fast_cold_cap_low | extracted |
-| Static driver power | at most 50 nW | 24.9 nW | typ | extracted banks, driver from its schematic |
-| Bit weight error at the pins, transient | at most 50 % | 16.3 % (7.7 at typ) | slow_hot | extracted banks, driver from its schematic |
-| Model against transistors | at most 1.5 deg | 0.008 deg | typ | model against extracted |
-| RMS phase error predicted by the model | at most 8 deg | 6.55 deg | fast_cold | model |
-| Worst-state loss predicted by the model | at most 24 dB | 17.7 dB | slow_hot | model |
+| RMS phase error over 32 states, 60 GHz | at most 8 deg | 5.73 deg (1.53 at typ) | slow_hot | extracted |
+| RMS phase error, 10 mismatch samples | at most 8 deg | 1.56 deg | typ | extracted |
+| 180 degree bit, 57 to 64 GHz | 174 to 186 deg | 180.8 to 183.0 deg | slow_cold, fast_cold_cap_low | extracted |
+| Worst-state insertion loss, 60 GHz | at most 24 dB | 17.6 dB (15.1 at typ) | slow_hot | extracted |
+| RMS gain error, 60 GHz | at most 2.5 dB | 2.02 dB | slow_cold | extracted |
+| Input return loss, 57 to 64 GHz | at least 8 dB | 9.8 dB | slow_cold | extracted |
+| Output return loss, 57 to 64 GHz | at least 8 dB | 8.7 dB | fast_cold | extracted |
+| Static driver power | at most 50 nW | 27.1 nW | typ | extracted banks, driver from its schematic |
+| Bit weight error at the pins, transient | at most 50 % | 10.6 % | typ | extracted banks, driver from its schematic |
+| Model against transistors | at most 1.5 deg | 0.005 deg | typ | model against extracted |
+| RMS phase error predicted by the model | at most 8 deg | 5.73 deg | slow_hot | model |
+| Worst-state loss predicted by the model | at most 24 dB | 17.6 dB | slow_hot | model |
 
 The project's own rows, on the same runs:
 
 | Row | Limit | Worst | Where | Met |
 |---|---|---|---|---|
-| RMS phase error, straps 1.5 times | at most 8 deg | 6.40 deg | slow_hot | yes |
-| RMS phase error, 1 fF more on every bank port | at most 8 deg | 6.53 deg | slow_hot | yes |
-| RMS phase error, 2 fF more on every bank port | at most 8 deg | 7.20 deg | slow_hot | yes |
-| RMS phase error, worst point of 57 to 64 GHz | at most 10 deg | 17.26 deg (11.56 at typ) | fast_cold | no |
-| RMS phase error, every coil 5 % low | at most 8 deg | 7.63 deg | slow_hot | yes |
-| RMS phase error, every coil 5 % high | at most 8 deg | 9.56 deg | fast_cold | no |
-| Return loss, every coil 5 % low | at least 8 dB | 7.81 dB (output) | fast_cold_cap_low | no |
-| Return loss, every coil 5 % high | at least 8 dB | 7.59 dB (input) | slow_cold | no |
-| Model agreement, tight | at most 0.1 deg | 0.008 deg | typ | yes |
-| Words still moving at the end of their hold | 0 | 0 | every corner | yes |
+| RMS phase error, straps 1.5 times | at most 8 deg | 5.28 deg | slow_hot | yes |
+| RMS phase error, 1 fF more on every bank port | at most 8 deg | 6.54 deg | slow_hot | yes |
+| RMS phase error, 2 fF more on every bank port | at most 8 deg | 7.41 deg | slow_hot | yes |
+| RMS phase error, worst point of 57 to 64 GHz | at most 10 deg | 13.88 deg (9.82 at typ) | fast_cold | no |
+| RMS phase error, every coil 5 % low | at most 8 deg | 6.45 deg | slow_hot | yes |
+| RMS phase error, every coil 5 % high | at most 8 deg | 5.77 deg | fast_cold | yes |
+| Return loss, every coil 5 % low | at least 8 dB | 8.2 dB (output) | fast_cold_cap_low | yes |
+| Return loss, every coil 5 % high | at least 8 dB | 8.2 dB (input) | slow_cold | yes |
+| Least step from one state to the next, 60 GHz | above 0 deg | 6.13 deg | fast_cold_cap_low | yes |
+| Input P1dB, word 0, 60 GHz | at least 10 dBm | 9.03 dBm | slow_hot | no |
+| Model agreement, tight | at most 0.1 deg | 0.005 deg | typ | yes |
+| Words still moving at the end of their hold | 0 | 0 | typ | yes |
 
-The rows on monotonic states came after that run. From `signoff sim` of the
-states bench, the least step from one state to the next at 60 GHz is 4.21
-degrees at typical and -3.11 at fast_cold (states 15 to 16), and over the band
--6.22 degrees at typical (states 23 to 24 at 57 GHz) and -13.95 at fast_cold
-(15 to 16 at 64 GHz), so the binding row is open at fast_cold and the stretch
-row is missed.
+The bit weight error and the words still moving were run at typ for this
+table. CI runs them at every corner. The model agreement is a check of the
+cascade: the model chains the same linear stage netlists that the whole
+circuit holds, so it agrees to within numerical noise unless the chain itself
+is wrong. What the model adds is interaction_deg, the RMS phase error of the
+whole circuit less that of the isolated stage steps, which shows how much the
+stages load one another (-1.2 to +2.5 degrees over the corners).
 
-The model agreement is a check of the cascade: the model chains the same
-linear stage netlists that the whole circuit holds, so it agrees to within
-numerical noise unless the chain itself is wrong. What the model adds is
-interaction_deg, the RMS phase error of the whole circuit less that of the
-isolated stage steps, which shows how much the stages load one another (-1.4
-to +1.7 degrees over the corners).
-
-The stretch rows on the RMS phase error are missed (6.55 degrees at 60 GHz
-against 5, and over the band 17.26 against 8 and 11.56 at typical against 6),
-and the worst loss meets its stretch row of 18 dB at 17.7 dB. Noise figure
-equals the loss, since the RF path is passive, and is taken from the model.
-In the demonstration placement of the floorplan the whole shifter, with its
-coils as one-turn loops and its lines, takes 1051 x 291 um (0.306 mm2), and
-the five banks 4479 um2. The open items are listed in signoff/pending. The
-datasheet, built by `make datasheet`, has every row with its source, and its
-plots. The design notes
-have the per-corner figures, each stage alone over the band, the floorplan,
-the cascade model and the planted faults.
+The stretch rows are missed: RMS phase error 5.73 degrees at 60 GHz against
+5, over the band 13.88 against 8 and 9.82 at typical against 6, and the least
+step between states over the band -7.44 degrees at fast_cold_cap_low against
+more than zero. The worst loss meets its stretch row of 18 dB at 17.6 dB.
+Noise figure equals the loss, since the RF path is passive, and is taken from
+the model. The whole shifter, with its coils as one-turn loops and its lines,
+takes 970 x 311 um (0.302 mm2) in the floorplan, with its longest junction
+trace 31.0 um, and the five banks 4554 um2. The open items are listed in
+signoff/pending. The datasheet, built by `make datasheet`, has every row with
+its source, and its plots. The design notes have the per-corner figures,
+each stage alone over the band, the floorplan, the cascade model, the
+linearity and the planted faults.
 
 ![The five banks of the drawn core](doc/core.png)
 
@@ -144,7 +141,9 @@ junction traces, leads and straps are `wire` instances.
 `python -m islaps.floorplan --check` fails on any wire or line whose written
 length differs from the floorplan's path by more than 1 um, on any node whose
 placed terminals, ports and junction points lie more than 1 um apart with no
-wire between them, and on loops closer than 10 um or over a bank or a line.
+wire between them, on loops closer than 10 um or over a bank or a line, and
+on a wire that crosses a line, another wire or a loop that it does not end
+on. It prints the area and the longest junction trace.
 
 `make model` runs the model bench at typical. It simulates each stage alone in
 both states and each line, cascades them in the order of the top level, and
