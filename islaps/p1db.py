@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
+from .tone import samples
 from .touchstone import BadResult
 
 TONE_HZ = 60e9
@@ -213,24 +214,8 @@ def read_wave(path, hold):
     names = lines[0][1].split() if lines else []
     if not names or names[0] != "time":
         raise BadResult(f"{path}: first line is not a header that starts with time")
-    rows = []
-    for number, line in lines[1:]:
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadResult(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != len(names) or not np.all(np.isfinite(values)):
-            raise BadResult(f"{path}:{number}: expected {len(names)} numbers, found {len(values)}")
-        rows.append(values)
-    if not rows:
-        raise BadResult(f"{path}: no rows")
-    data = np.array(rows)
+    data = samples(path, [(number, line.split()) for number, line in lines[1:] if line.split()], len(names))
     time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise BadResult(f"{path}: time does not rise")
     if time[-1] < hold * (1 - 1e-6):
         raise BadResult(f"{path}: ends at {time[-1] * 1e9:.4f} ns, before its hold of {hold * 1e9:.4f} ns")
 

@@ -34,27 +34,32 @@ def fit_phase(time, signal, frequency=TONE_HZ):
     return float(np.degrees(np.arctan2(-quadrature, in_phase))), float(np.hypot(in_phase, quadrature))
 
 
+def samples(path, lines, width):
+    """Rows of finite numbers, time first and rising, from numbered lines split into fields."""
+    rows = []
+    for number, fields in lines:
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BadResult(f"{path}:{number}: not a row of numbers: {' '.join(fields)[:60]}") from None
+        if len(values) != width or not np.all(np.isfinite(values)):
+            raise BadResult(f"{path}:{number}: expected time and {width - 1} finite values, found {len(values)} numbers")
+        rows.append(values)
+    if not rows:
+        raise BadResult(f"{path}: no samples")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BadResult(f"{path}: time does not rise")
+    return data
+
+
 def read_wave(path):
     path = Path(path)
     if not path.is_file():
         raise BadResult(f"{path}: no such file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise BadResult(f"{path}:{number}: not a row of numbers: {line.strip()[:60]}") from None
-        if len(values) != 2 or not np.all(np.isfinite(values)):
-            raise BadResult(f"{path}:{number}: expected time and value, found {len(values)} numbers")
-        rows.append(values)
-    if not rows:
-        raise BadResult(f"{path}: empty")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BadResult(f"{path}: time does not rise")
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+             if line.strip()]
+    data = samples(path, lines, 2)
     return data[:, 0], data[:, 1]
 
 
@@ -101,20 +106,7 @@ def read_gates(path):
     names = lines[0][1][1:]
     if len(set(names)) != len(names):
         raise BadResult(f"{path}: a node is named twice")
-    rows = []
-    for number, fields in lines[1:]:
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise BadResult(f"{path}:{number}: not a row of numbers: {' '.join(fields)[:60]}") from None
-        if len(values) != len(names) + 1 or not np.all(np.isfinite(values)):
-            raise BadResult(f"{path}:{number}: expected time and {len(names)} finite voltages, found {len(values)} numbers")
-        rows.append(values)
-    if not rows:
-        raise BadResult(f"{path}: no samples")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BadResult(f"{path}: time does not rise")
+    data = samples(path, lines[1:], len(names) + 1)
     return data[:, 0], names, data[:, 1:]
 
 

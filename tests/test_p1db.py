@@ -216,7 +216,7 @@ def test_truncated_wave_is_refused(tmp_path):
     with pytest.raises(BadResult, match=r"p1db_3.txt: ends at 0.2\d+ ns, before its hold of 0.5000 ns"):
         p1db.reduce(folder, CIRCUITS)
     path.write_text(text[: len(text) // 2])
-    with pytest.raises(BadResult, match=r"p1db_3.txt:\d+: expected 10 numbers, found \d"):
+    with pytest.raises(BadResult, match=r"p1db_3.txt:\d+: expected time and 9 finite values, found \d numbers"):
         p1db.reduce(folder, CIRCUITS)
 
 
