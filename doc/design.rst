@@ -557,7 +557,10 @@ commit a71631a). The static driver power is 27.1 nW at typical, largest in
 word 7, from the power bench at the same commit. The switching bench at typ
 gives a bit weight error of 10.6 percent, every gate within 30 mV of its
 final value 3.03 ns after the pin edge, and no word still moving at the end
-of its hold.
+of its hold. In the CI run of commit 1debf4f the bit weight error is 12.0,
+10.7, 18.2 and 20.5 percent at slow_hot, slow_cold, fast_cold and
+fast_cold_cap_low, with no word still moving at any corner, and every other
+figure of this section repeated.
 
 Stages alone
 ~~~~~~~~~~~~

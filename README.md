@@ -39,7 +39,7 @@ signoff/pending.
 | Input return loss, 57 to 64 GHz | at least 8 dB | 9.8 dB | slow_cold | extracted |
 | Output return loss, 57 to 64 GHz | at least 8 dB | 8.7 dB | fast_cold | extracted |
 | Static driver power | at most 50 nW | 27.1 nW | typ | extracted banks, driver from its schematic |
-| Bit weight error at the pins, transient | at most 50 % | 10.6 % | typ | extracted banks, driver from its schematic |
+| Bit weight error at the pins, transient | at most 50 % | 20.5 % (10.6 at typ) | fast_cold_cap_low | extracted banks, driver from its schematic |
 | Model against transistors | at most 1.5 deg | 0.005 deg | typ | model against extracted |
 | RMS phase error predicted by the model | at most 8 deg | 5.73 deg | slow_hot | model |
 | Worst-state loss predicted by the model | at most 24 dB | 17.6 dB | slow_hot | model |
@@ -59,10 +59,11 @@ The project's own rows, on the same runs:
 | Least step from one state to the next, 60 GHz | above 0 deg | 6.13 deg | fast_cold_cap_low | yes |
 | Input P1dB, word 0, 60 GHz | at least 10 dBm | 9.03 dBm | slow_hot | no |
 | Model agreement, tight | at most 0.1 deg | 0.005 deg | typ | yes |
-| Words still moving at the end of their hold | 0 | 0 | typ | yes |
+| Words still moving at the end of their hold | 0 | 0 | every corner | yes |
 
-The bit weight error and the words still moving were run at typ for this
-table. CI runs them at every corner. The model agreement is a check of the
+The bit weight error and the words still moving at every corner are from
+`signoff run signoff/islaps.toml` in the CI run of commit 1debf4f on a clean
+clone, which repeated every other figure of the table. The model agreement is a check of the
 cascade: the model chains the same linear stage netlists that the whole
 circuit holds, so it agrees to within numerical noise unless the chain itself
 is wrong. What the model adds is interaction_deg, the RMS phase error of the
