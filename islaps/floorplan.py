@@ -585,7 +585,7 @@ def check(shifter, tolerance=TOLERANCE_UM):
         for loop in loops:
             own = any(loop.name in end for end in trace.ends) and loop.stage == trace.stage
             apart = min(strip_distance(loop.centre, a, b, TRACE_WIDTH_UM) for a, b in segments)
-            if not own and abs(apart - loop.radius) < RING_WIDTH_UM / 2 or not own and apart < loop.radius:
+            if not own and apart < loop.outer:
                 problems.append(f"{trace.stage} {trace.name} runs over {loop.stage} {loop.name}")
     return problems
 

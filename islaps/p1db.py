@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .tone import samples
+from .tone import content_lines, samples
 from .touchstone import BadResult
 
 TONE_HZ = 60e9
@@ -154,20 +154,12 @@ def off_switch_terminals(folder, word):
 
 # DECK OUTPUT
 
-def uncommented(path):
-    """Numbered lines of a file, leading comment lines (a '*' first) dropped."""
-    lines = list(enumerate(Path(path).read_text(errors="replace").splitlines(), 1))
-    while lines and lines[0][1].startswith("*"):
-        lines.pop(0)
-    return lines
-
-
 def read_powers(path):
     """The word, and per power step its index, available power, source amplitude and hold, every planned step present."""
     path = Path(path)
     if not path.is_file():
         raise BadResult(f"{path}: no such file")
-    lines = [(number, line.split()) for number, line in uncommented(path) if line.strip()]
+    lines = content_lines(path)
     if not lines or len(lines[0][1]) != 2 or lines[0][1][0] != "word" or not lines[0][1][1].isdigit():
         raise BadResult(f"{path}: first line is not 'word N'")
     word = int(lines[0][1][1])
@@ -210,11 +202,11 @@ def read_wave(path, hold):
     path = Path(path)
     if not path.is_file():
         raise BadResult(f"{path}: no such file")
-    lines = uncommented(path)
-    names = lines[0][1].split() if lines else []
+    lines = content_lines(path)
+    names = lines[0][1] if lines else []
     if not names or names[0] != "time":
         raise BadResult(f"{path}: first line is not a header that starts with time")
-    data = samples(path, [(number, line.split()) for number, line in lines[1:] if line.split()], len(names))
+    data = samples(path, lines[1:], len(names))
     time = data[:, 0]
     if time[-1] < hold * (1 - 1e-6):
         raise BadResult(f"{path}: ends at {time[-1] * 1e9:.4f} ns, before its hold of {hold * 1e9:.4f} ns")

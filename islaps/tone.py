@@ -90,9 +90,13 @@ def read_ac_phases(path, words):
 
 
 def content_lines(path):
-    """Numbered lines split into fields, leaving out blank lines and comments that begin with *, as in a deck."""
-    return [(number, line.split()) for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
-            if line.strip() and not line.lstrip().startswith("*")]
+    """Numbered lines split into fields, leaving out blank lines and the comment lines (a '*' first) that head
+    the file, as a generated case has."""
+    lines = [(number, line.split()) for number, line in enumerate(Path(path).read_text(errors="replace").splitlines(), 1)
+             if line.strip()]
+    while lines and lines[0][1][0].startswith("*"):
+        lines.pop(0)
+    return lines
 
 
 def read_gates(path):
